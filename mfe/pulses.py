@@ -1,0 +1,180 @@
+# ============================================================================
+# pulses.py  crossings, gaps, duty and ready time of LO pulses
+# ============================================================================
+import numpy as np
+
+
+class PulseError(ValueError):
+    """The waveforms hold no measurable pulse train."""
+
+
+# ----------------------------------------------------------------------------
+# crossings
+# ----------------------------------------------------------------------------
+def crossings(time, signal, level, direction):
+    """Interpolated times where signal passes level, rising or falling."""
+    time = np.asarray(time, dtype=float)
+    offset = np.asarray(signal, dtype=float) - level
+    if time.ndim != 1 or offset.shape != time.shape:
+        raise PulseError("time and signal differ in shape")
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise PulseError("time does not increase")
+
+    above = offset >= 0
+    if direction == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif direction == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(f"direction {direction!r} is neither rise nor fall")
+
+    share = offset[index] / (offset[index] - offset[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def pulses(time, signal, level):
+    """Complete high pulses as (rise, fall) pairs, both at level."""
+    rises = crossings(time, signal, level, "rise")
+    falls = crossings(time, signal, level, "fall")
+    pairs = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            pairs.append((rise, later[0]))
+    return pairs
+
+
+def period(time, signal, level):
+    """Median rise-to-rise interval."""
+    rises = crossings(time, signal, level, "rise")
+    if len(rises) < 2:
+        raise PulseError("fewer than two rising edges, no period")
+    return float(np.median(np.diff(rises)))
+
+
+# ----------------------------------------------------------------------------
+# gap, duty and edges of a running LO
+# ----------------------------------------------------------------------------
+def least_gap(time, phases, level):
+    """Least fall-to-next-rise gap over adjacent phases, negative for overlap.
+
+    Each fall of phase k is paired with the nearest rise of phase k+1 (lo3
+    wraps to lo0) within 3/8 of a period. A fall without such a rise means the
+    phases are out of order, which raises.
+    """
+    time = np.asarray(time, dtype=float)
+    lo_period = period(time, phases[0], level)
+    window = 0.375 * lo_period
+    least = None
+    for index, phase in enumerate(phases):
+        following = phases[(index + 1) % len(phases)]
+        falls = crossings(time, phase, level, "fall")
+        rises = crossings(time, following, level, "rise")
+        for fall in falls:
+            if fall - window < time[0] or fall + window > time[-1]:
+                continue
+            near = rises[np.abs(rises - fall) <= window]
+            if len(near) == 0:
+                raise PulseError(f"phase {index + 1} does not follow phase {index}")
+            gap = near[np.argmin(np.abs(near - fall))] - fall
+            least = gap if least is None else min(least, gap)
+    if least is None:
+        raise PulseError("no complete fall-to-rise pair in the record")
+    return least
+
+
+def widest_pulse(time, phases, level):
+    """Widest high pulse of any phase, at level."""
+    widths = [fall - rise for phase in phases for rise, fall in pulses(time, phase, level)]
+    if not widths:
+        raise PulseError("no complete pulse in the record")
+    return max(widths)
+
+
+def slowest_edge(time, phases, low, high):
+    """Slowest low-to-high or high-to-low transition of any phase."""
+    slowest = None
+    for index, phase in enumerate(phases):
+        for start, end, back in (("rise", "rise", "fall"), ("fall", "fall", "rise")):
+            first, second = (low, high) if start == "rise" else (high, low)
+            begins = crossings(time, phase, first, start)
+            ends = crossings(time, phase, second, end)
+            turns = crossings(time, phase, first, back)
+            for begin in begins:
+                later = ends[ends > begin]
+                if len(later) == 0:
+                    continue
+                if np.any((turns > begin) & (turns < later[0])):
+                    raise PulseError(f"phase {index} turns back inside an edge (runt)")
+                edge = later[0] - begin
+                slowest = edge if slowest is None else max(slowest, edge)
+    if slowest is None:
+        raise PulseError("no complete edge in the record")
+    return slowest
+
+
+# ----------------------------------------------------------------------------
+# start-up
+# ----------------------------------------------------------------------------
+def ramp_start(time, supply):
+    """Start of a linear supply ramp, from its 10 and 90 percent points."""
+    time = np.asarray(time, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    final = float(np.median(supply[time >= time[0] + 0.9 * (time[-1] - time[0])]))
+    if final <= 0 or supply[0] > 0.1 * final:
+        raise PulseError("the record does not begin before the supply ramp")
+    ten = crossings(time, supply, 0.1 * final, "rise")
+    ninety = crossings(time, supply, 0.9 * final, "rise")
+    if len(ten) == 0 or len(ninety) == 0:
+        raise PulseError("the supply never ramps to its final value")
+    return ten[0] - (ninety[0] - ten[0]) / 8, final
+
+
+def ready_time(time, supply, phases, lo_period, cycles=4):
+    """Time from the supply ramp start to correct four-phase pulses, or None.
+
+    A pulse counts when it crosses half the final supply, peaks above 80% of
+    it and started from below 20%. From the ready time to the end of the
+    record, pulses must follow lo0, lo1, lo2, lo3 without overlap, one every
+    quarter period, for at least the given number of whole cycles.
+    """
+    time = np.asarray(time, dtype=float)
+    start, final = ramp_start(time, supply)
+
+    train = []
+    for index, phase in enumerate(phases):
+        phase = np.asarray(phase, dtype=float)
+        if phase.shape != time.shape:
+            raise PulseError(f"phase {index} differs in length from time")
+        previous_fall = time[0]
+        for rise, fall in pulses(time, phase, 0.5 * final):
+            high = (time >= rise) & (time <= fall)
+            low = (time >= previous_fall) & (time <= rise)
+            full = phase[high].max(initial=0) >= 0.8 * final
+            reset = phase[low].min(initial=final) <= 0.2 * final
+            train.append((rise, fall, index, full and reset))
+            previous_fall = fall
+    train.sort()
+    if not train:
+        return None
+
+    last_rise = train[-1][0]
+    if time[-1] - last_rise > lo_period:
+        return None
+
+    first = len(train) - 1
+    if not train[first][3]:
+        return None
+    while first > 0:
+        before, after = train[first - 1], train[first]
+        step = after[0] - before[0]
+        if not (before[3]
+                and after[2] == (before[2] + 1) % len(phases)
+                and after[0] >= before[1]
+                and 0.15 * lo_period <= step <= 0.35 * lo_period):
+            break
+        first -= 1
+
+    if len(train) - first < cycles * len(phases):
+        return None
+    return train[first][0] - start

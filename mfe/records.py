@@ -1,0 +1,61 @@
+# ============================================================================
+# records.py  reader of ngspice wrdata records
+# ============================================================================
+"""Reads the tables that benches write with wrdata.
+
+Benches set ``wr_singlescale`` and ``wr_vecnames`` so that a record is one
+header line of vector names followed by rows of equal length.
+"""
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class RecordError(ValueError):
+    """A record is missing, empty or garbled."""
+
+
+def read(path):
+    """Return the columns of one wrdata file as a dict of arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise RecordError(f"{path}: fewer than two rows")
+
+    names = lines[0]
+    if any(_is_number(name) for name in names):
+        raise RecordError(f"{path}: no header of vector names")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, {len(names)} names")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise RecordError(f"{path}:{number}: value not finite")
+        rows.append(values)
+
+    table = np.array(rows)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def column(record, name):
+    """One named column, with a clear failure where the bench did not save it."""
+    try:
+        return record[name]
+    except KeyError:
+        raise RecordError(f"no vector {name!r} in record ({', '.join(record)})") from None
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True

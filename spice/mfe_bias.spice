@@ -1,0 +1,37 @@
+* ============================================================================
+* mfe_bias.spice  replica bias for switch common mode and CML tails
+* ============================================================================
+.subckt mfe_bias vcm nbias vdd vddlo vss
+
+* Vgs over R reference
+* The loop holds the current of Xrvgs at one Vgs of Xmvgs over rhigh, so the
+* cold rise of Vth meets the cold rise of the resistor and the current moves
+* far less over supply than a resistor fed from vdd would.
+Xmvgs  ref   gate  vss  vss sg13_lv_nmos w=4u  l=0.5u ng=2
+Xrvgs  gate  vss   vss      rhigh w=0.5u l=3u b=0
+Xmfb   pgate ref   vss  vss sg13_lv_nmos w=2u  l=0.5u ng=1
+Xmpd   pgate pgate vdd  vdd sg13_lv_pmos w=8u  l=0.5u ng=4
+Xmpr   gate  pgate vdd  vdd sg13_lv_pmos w=8u  l=0.5u ng=4
+Xmpl   ref   pgate vdd  vdd sg13_lv_pmos w=8u  l=0.5u ng=4
+* dominant pole of the loop, on the high-impedance node
+Xccomp ref   vss   cap_cmim w=18.3u l=18.3u
+
+* start-up leak into ref, about 3 uA
+Xrst   vdd   ref   vss      rhigh w=0.5u l=80u b=0
+
+* CML tail reference, 1.8 units of the loop current, 85 uA at tt
+Xmpt   nbias pgate vdd  vdd sg13_lv_pmos w=14.5u l=0.5u ng=7
+Xmref  nbias nbias vss  vss sg13_lv_nmos w=4u  l=0.5u ng=2
+
+* replica current, 3.5 units, about 150 uA per um of replica width
+* The sink diode is wide so that Xmsink stays saturated at vcm = 0.15 V.
+Xmps   nrep  pgate vdd  vdd sg13_lv_pmos w=28u l=0.5u ng=14
+Xmnr   nrep  nrep  vss  vss sg13_lv_nmos w=16u l=0.5u ng=8
+
+* switch replica follower
+* Gate at vddlo, source at vcm and bulk at vss, as each switch sees them, so
+* vcm sits one replica Vgs below the pulse high level and the switch
+* overdrive holds R_sw near 7 ohm over process, supply and temperature.
+Xmrep  vdd   vddlo vcm  vss sg13_lv_nmos w=1.1u l=0.13u ng=1
+Xmsink vcm   nrep  vss  vss sg13_lv_nmos w=16u l=0.5u ng=8
+.ends mfe_bias
