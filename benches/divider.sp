@@ -27,16 +27,25 @@ xdivider ckp ckn ip in qp qn nbias vddlo 0 mfe_divider
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-* One NAND2 input per phase, as an inverter of the same gate area, on its own
+* Each phase drives two NAND2 inputs of the pulse block (4 um NMOS, 3 um
+* PMOS each), modelled as two inverters of the same gate area on their own
 * supply so that i(vddlo) holds the divider alone.
-xlipn  lip ip vload 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xlipp  lip ip vload vload sg13_lv_pmos w=4u l=0.13u ng=2
-xlinn  lin in 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xlinp  lin in vload vload sg13_lv_pmos w=4u l=0.13u ng=2
-xlqpn  lqp qp 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xlqpp  lqp qp vload vload sg13_lv_pmos w=4u l=0.13u ng=2
-xlqnn  lqn qn 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xlqnp  lqn qn vload vload sg13_lv_pmos w=4u l=0.13u ng=2
+xlipn1 lip1 ip 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xlipp1 lip1 ip vload vload sg13_lv_pmos w=3u l=0.13u ng=1
+xlipn2 lip2 ip 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xlipp2 lip2 ip vload vload sg13_lv_pmos w=3u l=0.13u ng=1
+xlinn1 lin1 in 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xlinp1 lin1 in vload vload sg13_lv_pmos w=3u l=0.13u ng=1
+xlinn2 lin2 in 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xlinp2 lin2 in vload vload sg13_lv_pmos w=3u l=0.13u ng=1
+xlqpn1 lqp1 qp 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xlqpp1 lqp1 qp vload vload sg13_lv_pmos w=3u l=0.13u ng=1
+xlqpn2 lqp2 qp 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xlqpp2 lqp2 qp vload vload sg13_lv_pmos w=3u l=0.13u ng=1
+xlqnn1 lqn1 qn 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xlqnp1 lqn1 qn vload vload sg13_lv_pmos w=3u l=0.13u ng=1
+xlqnn2 lqn2 qn 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xlqnp2 lqn2 qn vload vload sg13_lv_pmos w=3u l=0.13u ng=1
 
 * wire
 cwip   ip  0 5f
@@ -56,48 +65,89 @@ if bias_in_v < 0.3
   quit 1
 end
 
-* settle for 10 ns, then measure over eight LO cycles
+* Settle for 10 ns, then measure over eight LO cycles. Each measure starts
+* from an impossible value and is checked, because a failed one keeps the
+* value it had, and its printout is sent to /dev/null to keep the log to
+* figures.
 tran 1p 15n 0 1p
 let half = v(vddlo)[0]/2
-meas tran start_i when v(ip)=$&half rise=1 td=10n
+let start_i = -1
+meas tran start_i when v(ip)=$&half rise=1 td=10n > /dev/null
+if start_i < 0
+  echo "error: ip does not toggle"
+  quit 1
+end
+let from = start_i - 20p
+
 let cycles = 8
 let sum_high_i = 0
 let sum_high_q = 0
 let sum_delay = 0
 let k = 1
 while k <= cycles
-  meas tran rise_i when v(ip)=$&half rise=$&k td=$&start_i
-  meas tran fall_i when v(ip)=$&half fall=$&k td=$&start_i
-  meas tran rise_q when v(qp)=$&half rise=$&k td=$&start_i
-  meas tran fall_q when v(qp)=$&half fall=$&k td=$&start_i
+  let rise_i = -1
+  let fall_i = -1
+  let rise_q = -1
+  let fall_q = -1
+  let rise_in = -1
+  let rise_qn = -1
+  meas tran rise_i when v(ip)=$&half rise=$&k td=$&from > /dev/null
+  meas tran fall_i when v(ip)=$&half fall=$&k td=$&from > /dev/null
+  meas tran rise_q when v(qp)=$&half rise=$&k td=$&from > /dev/null
+  meas tran fall_q when v(qp)=$&half fall=$&k td=$&from > /dev/null
+  meas tran rise_in when v(in)=$&half rise=$&k td=$&from > /dev/null
+  meas tran rise_qn when v(qn)=$&half rise=$&k td=$&from > /dev/null
+  if rise_i < 0 or fall_i < 0 or rise_q < 0 or fall_q < 0 or rise_in < 0 or rise_qn < 0
+    echo "error: missing edge in cycle $&k"
+    quit 1
+  end
+
+  * in and qn must be the complements, half a period after ip and qp
+  if abs(rise_in - rise_i - 263.2p) > 10p or abs(rise_qn - rise_q - 263.2p) > 10p
+    echo "error: in or qn is not the complement in cycle $&k"
+    quit 1
+  end
+
   let sum_high_i = sum_high_i + fall_i - rise_i
   let sum_high_q = sum_high_q + fall_q - rise_q
   let sum_delay = sum_delay + rise_q - rise_i + fall_q - fall_i
-  unlet rise_i fall_i rise_q fall_q
   let k = k + 1
 end
 let last = cycles + 1
-meas tran stop_i when v(ip)=$&half rise=$&last td=$&start_i
+let stop_i = -1
+meas tran stop_i when v(ip)=$&half rise=$&last td=$&from > /dev/null
 let period = (stop_i - start_i)/cycles
 
-* A cycle that is not the LO period means the divider is not dividing.
-if abs(period - 526.3e-12) > 5e-12
+* A cycle other than the LO period means that the divider is not dividing.
+if abs(period - 526.3p) > 5p
   echo "error: LO period $&period s"
   quit 1
 end
 
-* rail-to-rail check over the same window
-meas tran ip_max max v(ip) from=$&start_i to=$&stop_i
-meas tran ip_min min v(ip) from=$&start_i to=$&stop_i
-meas tran qp_max max v(qp) from=$&start_i to=$&stop_i
-meas tran qp_min min v(qp) from=$&start_i to=$&stop_i
+* rail-to-rail check
+let ip_max = -1
+let ip_min = 9
+let qp_max = -1
+let qp_min = 9
+meas tran ip_max max v(ip) from=$&start_i to=$&stop_i > /dev/null
+meas tran ip_min min v(ip) from=$&start_i to=$&stop_i > /dev/null
+meas tran qp_max max v(qp) from=$&start_i to=$&stop_i > /dev/null
+meas tran qp_min min v(qp) from=$&start_i to=$&stop_i > /dev/null
 let full = v(vddlo)[0] - 0.05
 if ip_max < full or qp_max < full or ip_min > 0.05 or qp_min > 0.05
   echo "error: outputs not rail to rail"
   quit 1
 end
 
-meas tran i_mean avg i(vddlo) from=$&start_i to=$&stop_i
+* supply current over whole cycles
+let i_mean = 1
+meas tran i_mean avg i(vddlo) from=$&start_i to=$&stop_i > /dev/null
+if i_mean > 0
+  echo "error: no supply current"
+  quit 1
+end
+
+* figures
 let duty_i_pct = 100*sum_high_i/(cycles*period)
 let duty_q_pct = 100*sum_high_q/(cycles*period)
 let quad_err_deg = 360*(sum_delay/(2*cycles) - period/4)/period

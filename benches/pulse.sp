@@ -54,23 +54,44 @@ let cycles = 5
 * gaps, fall of one phase to rise of the next
 * ----------------------------------------------------------------------------
 * The rise is searched from 0.4 period before the fall, so an overlap reads as
-* a negative gap.
+* a negative gap. Every measure starts from an impossible value and is checked,
+* because a failed one keeps its old value.
 let gap = 1
 let width = 0
 let c = 1
 while c le cycles
-  meas tran fall0 when v(xcore.lo0)=$&half fall=$&c from=$&start
-  meas tran fall1 when v(xcore.lo1)=$&half fall=$&c from=$&start
-  meas tran fall2 when v(xcore.lo2)=$&half fall=$&c from=$&start
-  meas tran fall3 when v(xcore.lo3)=$&half fall=$&c from=$&start
+  let fall0 = -1
+  let fall1 = -1
+  let fall2 = -1
+  let fall3 = -1
+  let rise0 = -1
+  let rise1 = -1
+  let rise2 = -1
+  let rise3 = -1
+  let up0 = -1
+  let up1 = -1
+  let up2 = -1
+  let up3 = -1
+  meas tran fall0 when v(xcore.lo0)=$&half fall=$&c from=$&start > /dev/null
+  meas tran fall1 when v(xcore.lo1)=$&half fall=$&c from=$&start > /dev/null
+  meas tran fall2 when v(xcore.lo2)=$&half fall=$&c from=$&start > /dev/null
+  meas tran fall3 when v(xcore.lo3)=$&half fall=$&c from=$&start > /dev/null
+  if fall0 < 0 or fall1 < 0 or fall2 < 0 or fall3 < 0
+    echo "error: missing falling edge in cycle $&c"
+    quit 1
+  end
   let from1 = fall0 - 0.4*period
   let from2 = fall1 - 0.4*period
   let from3 = fall2 - 0.4*period
   let from0 = fall3 - 0.4*period
-  meas tran rise1 when v(xcore.lo1)=$&half rise=1 from=$&from1
-  meas tran rise2 when v(xcore.lo2)=$&half rise=1 from=$&from2
-  meas tran rise3 when v(xcore.lo3)=$&half rise=1 from=$&from3
-  meas tran rise0 when v(xcore.lo0)=$&half rise=1 from=$&from0
+  meas tran rise1 when v(xcore.lo1)=$&half rise=1 from=$&from1 > /dev/null
+  meas tran rise2 when v(xcore.lo2)=$&half rise=1 from=$&from2 > /dev/null
+  meas tran rise3 when v(xcore.lo3)=$&half rise=1 from=$&from3 > /dev/null
+  meas tran rise0 when v(xcore.lo0)=$&half rise=1 from=$&from0 > /dev/null
+  if rise0 < 0 or rise1 < 0 or rise2 < 0 or rise3 < 0
+    echo "error: missing rising edge in cycle $&c"
+    quit 1
+  end
   let gaps = vector(4)
   let gaps[0] = rise1 - fall0
   let gaps[1] = rise2 - fall1
@@ -84,10 +105,14 @@ while c le cycles
   let back1 = fall1 - 0.9*period/2
   let back2 = fall2 - 0.9*period/2
   let back3 = fall3 - 0.9*period/2
-  meas tran up0 when v(xcore.lo0)=$&half rise=1 from=$&back0
-  meas tran up1 when v(xcore.lo1)=$&half rise=1 from=$&back1
-  meas tran up2 when v(xcore.lo2)=$&half rise=1 from=$&back2
-  meas tran up3 when v(xcore.lo3)=$&half rise=1 from=$&back3
+  meas tran up0 when v(xcore.lo0)=$&half rise=1 from=$&back0 > /dev/null
+  meas tran up1 when v(xcore.lo1)=$&half rise=1 from=$&back1 > /dev/null
+  meas tran up2 when v(xcore.lo2)=$&half rise=1 from=$&back2 > /dev/null
+  meas tran up3 when v(xcore.lo3)=$&half rise=1 from=$&back3 > /dev/null
+  if up0 < 0 or up1 < 0 or up2 < 0 or up3 < 0
+    echo "error: missing pulse start in cycle $&c"
+    quit 1
+  end
   let widths = vector(4)
   let widths[0] = fall0 - up0
   let widths[1] = fall1 - up1
@@ -105,40 +130,72 @@ end
 let edge = 0
 let c = 1
 while c le cycles
-  meas tran rise20 when v(xcore.lo0)=$&low  rise=$&c from=$&start
-  meas tran rise80 when v(xcore.lo0)=$&high rise=$&c from=$&start
-  meas tran fall80 when v(xcore.lo0)=$&high fall=$&c from=$&start
-  meas tran fall20 when v(xcore.lo0)=$&low  fall=$&c from=$&start
+  let rise20 = -1
+  let rise80 = -1
+  let fall80 = -1
+  let fall20 = -1
+  meas tran rise20 when v(xcore.lo0)=$&low  rise=$&c from=$&start > /dev/null
+  meas tran rise80 when v(xcore.lo0)=$&high rise=$&c from=$&start > /dev/null
+  meas tran fall80 when v(xcore.lo0)=$&high fall=$&c from=$&start > /dev/null
+  meas tran fall20 when v(xcore.lo0)=$&low  fall=$&c from=$&start > /dev/null
+  if rise20 < 0 or rise80 < 0 or fall80 < 0 or fall20 < 0
+    echo "error: missing edge in cycle $&c"
+    quit 1
+  end
   if rise80 - rise20 > edge
     let edge = rise80 - rise20
   end
   if fall20 - fall80 > edge
     let edge = fall20 - fall80
   end
-  meas tran rise20 when v(xcore.lo1)=$&low  rise=$&c from=$&start
-  meas tran rise80 when v(xcore.lo1)=$&high rise=$&c from=$&start
-  meas tran fall80 when v(xcore.lo1)=$&high fall=$&c from=$&start
-  meas tran fall20 when v(xcore.lo1)=$&low  fall=$&c from=$&start
+  let rise20 = -1
+  let rise80 = -1
+  let fall80 = -1
+  let fall20 = -1
+  meas tran rise20 when v(xcore.lo1)=$&low  rise=$&c from=$&start > /dev/null
+  meas tran rise80 when v(xcore.lo1)=$&high rise=$&c from=$&start > /dev/null
+  meas tran fall80 when v(xcore.lo1)=$&high fall=$&c from=$&start > /dev/null
+  meas tran fall20 when v(xcore.lo1)=$&low  fall=$&c from=$&start > /dev/null
+  if rise20 < 0 or rise80 < 0 or fall80 < 0 or fall20 < 0
+    echo "error: missing edge in cycle $&c"
+    quit 1
+  end
   if rise80 - rise20 > edge
     let edge = rise80 - rise20
   end
   if fall20 - fall80 > edge
     let edge = fall20 - fall80
   end
-  meas tran rise20 when v(xcore.lo2)=$&low  rise=$&c from=$&start
-  meas tran rise80 when v(xcore.lo2)=$&high rise=$&c from=$&start
-  meas tran fall80 when v(xcore.lo2)=$&high fall=$&c from=$&start
-  meas tran fall20 when v(xcore.lo2)=$&low  fall=$&c from=$&start
+  let rise20 = -1
+  let rise80 = -1
+  let fall80 = -1
+  let fall20 = -1
+  meas tran rise20 when v(xcore.lo2)=$&low  rise=$&c from=$&start > /dev/null
+  meas tran rise80 when v(xcore.lo2)=$&high rise=$&c from=$&start > /dev/null
+  meas tran fall80 when v(xcore.lo2)=$&high fall=$&c from=$&start > /dev/null
+  meas tran fall20 when v(xcore.lo2)=$&low  fall=$&c from=$&start > /dev/null
+  if rise20 < 0 or rise80 < 0 or fall80 < 0 or fall20 < 0
+    echo "error: missing edge in cycle $&c"
+    quit 1
+  end
   if rise80 - rise20 > edge
     let edge = rise80 - rise20
   end
   if fall20 - fall80 > edge
     let edge = fall20 - fall80
   end
-  meas tran rise20 when v(xcore.lo3)=$&low  rise=$&c from=$&start
-  meas tran rise80 when v(xcore.lo3)=$&high rise=$&c from=$&start
-  meas tran fall80 when v(xcore.lo3)=$&high fall=$&c from=$&start
-  meas tran fall20 when v(xcore.lo3)=$&low  fall=$&c from=$&start
+  let rise20 = -1
+  let rise80 = -1
+  let fall80 = -1
+  let fall20 = -1
+  meas tran rise20 when v(xcore.lo3)=$&low  rise=$&c from=$&start > /dev/null
+  meas tran rise80 when v(xcore.lo3)=$&high rise=$&c from=$&start > /dev/null
+  meas tran fall80 when v(xcore.lo3)=$&high fall=$&c from=$&start > /dev/null
+  meas tran fall20 when v(xcore.lo3)=$&low  fall=$&c from=$&start > /dev/null
+  if rise20 < 0 or rise80 < 0 or fall80 < 0 or fall20 < 0
+    echo "error: missing edge in cycle $&c"
+    quit 1
+  end
   if rise80 - rise20 > edge
     let edge = rise80 - rise20
   end
@@ -152,7 +209,13 @@ end
 * supply current over whole cycles
 * ----------------------------------------------------------------------------
 let stop = start + cycles*period
-meas tran iavg avg i(vddlo) from=$&start to=$&stop
+let iavg = 1
+meas tran iavg avg i(vddlo) from=$&start to=$&stop > /dev/null
+
+if iavg >= 0
+  echo "error: no supply current"
+  quit 1
+end
 
 let gap_ps     = gap*1e12
 let duty_pct   = 100*width/period

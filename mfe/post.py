@@ -11,6 +11,8 @@ import importlib
 import os
 import sys
 
+from mfe.records import RecordError
+
 
 def main(argv):
     if len(argv) not in (2, 3):
@@ -23,7 +25,11 @@ def main(argv):
         return 2
 
     module = importlib.import_module(f"mfe.bench_{bench}")
-    figures = module.post(run_dir)
+    try:
+        figures = module.post(run_dir)
+    except RecordError as error:
+        print(f"post: {bench}: {error}", file=sys.stderr)
+        return 1
     if not figures:
         print(f"post: bench {bench} gave no figures", file=sys.stderr)
         return 1

@@ -13,11 +13,17 @@ Xmfb   pgate ref   vss  vss sg13_lv_nmos w=2u  l=0.5u ng=1
 Xmpd   pgate pgate vdd  vdd sg13_lv_pmos w=8u  l=0.5u ng=4
 Xmpr   gate  pgate vdd  vdd sg13_lv_pmos w=8u  l=0.5u ng=4
 Xmpl   ref   pgate vdd  vdd sg13_lv_pmos w=8u  l=0.5u ng=4
-* dominant pole of the loop, on the high-impedance node
-Xccomp ref   vss   cap_cmim w=18.3u l=18.3u
+* dominant pole of the loop, 1 pF on the high-impedance node, which
+* settles the start-up within two rings
+Xccomp ref   vss   cap_cmim w=25.8u l=25.8u
 
-* start-up leak into ref, about 3 uA
-Xrst   vdd   ref   vss      rhigh w=0.5u l=80u b=0
+* start-up
+* In the zero-current state pgate floats high, so Xmsns is off, Xrst holds
+* stb low and Xmst drives ref up until Xmfb pulls pgate down. Then Xmsns lifts
+* stb and Xmst is off.
+Xrst   stb   vss   vss      rhigh w=0.5u l=34u b=0
+Xmsns  stb   pgate vdd  vdd sg13_lv_pmos w=2u  l=0.13u ng=1
+Xmst   ref   stb   vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * CML tail reference, 1.8 units of the loop current, 85 uA at tt
 Xmpt   nbias pgate vdd  vdd sg13_lv_pmos w=14.5u l=0.5u ng=7

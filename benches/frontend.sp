@@ -1,0 +1,23 @@
+* frontend: whole IP into the acoustic filter models, 3.5 GHz at -30 dBm
+.include benches/ip.inc
+
+* RF source, 50 ohm, -30 dBm available
+vrf    rfsrc  0     sin(0 20m 3.5g)
+rrf    rfsrc  rfs   50
+vrfin  rfs    rf    0
+
+* acoustic filters into 200 ohm
+xfi    ifip   ifin  oip oin bvd_filter
+rli    oip    oin   200
+xfq    ifqp   ifqn  oqp oqn bvd_filter
+rlq    oqp    oqn   200
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rfsrc) v(rf) i(vrfin) v(oip) v(oin) v(oqp) v(oqn) v(vddlo) i(vddlo)
+* 60 ns of filter settling, then a 10 ns window of whole cycles
+tran 1p 70n 59n 2p
+wrdata rec.txt v(rfsrc) v(rf) i(vrfin) v(oip) v(oin) v(oqp) v(oqn) v(vddlo) i(vddlo)
+.endc
+.end

@@ -1,0 +1,54 @@
+* lopath testbench: divider, bias and core from the 3.8 GHz clock
+* ============================================================================
+* lopath.sp  LO path from the clock pins to the switch gates
+* ============================================================================
+.include spice/mfe_core.spice
+
+* ----------------------------------------------------------------------------
+* supplies and bias
+* ----------------------------------------------------------------------------
+vdd   vdd   0 {vdd}
+vddlo vddlo 0 {vdd}
+xbias vcm nbias vdd vddlo 0 mfe_bias
+cvcm  vcm 0 10p
+
+* ----------------------------------------------------------------------------
+* clock, 0.3 V peak open-circuit per side, through the on-chip DC blocks
+* ----------------------------------------------------------------------------
+vclkp sourcep 0 sin(0  0.3 3.8g)
+vclkn sourcen 0 sin(0 -0.3 3.8g)
+rclkp sourcep padp 50
+rclkn sourcen padn 50
+xdcp  padp ckp cap_cmim w=25.8u l=25.8u
+xdcn  padn ckn cap_cmim w=25.8u l=25.8u
+
+* ----------------------------------------------------------------------------
+* divider, pulse block and switches
+* ----------------------------------------------------------------------------
+xdiv  ckp ckn ip in qp qn nbias vddlo 0 mfe_divider
+xcore rf if0 if1 if2 if3 ip in qp qn vddlo 0 mfe_core
+rrf   rf  vcm 50
+rif0  if0 vcm 50
+rif1  if1 vcm 50
+rif2  if2 vcm 50
+rif3  if3 vcm 50
+
+.control
+set num_threads=1
+save v(vcm) v(vddlo) i(vddlo) v(xcore.lo0) v(xcore.lo1) v(xcore.lo2) v(xcore.lo3)
+
+* operating point
+op
+let vcm_v = v(vcm)
+if vcm_v < 0.05 or vcm_v > 0.6
+  echo "error: vcm $&vcm_v V, operating point not converged"
+  quit 1
+end
+
+* Settle for 12 ns, then keep eight whole LO cycles.
+tran 0.5p 16.2105n 12n 1p
+set wr_singlescale
+set wr_vecnames
+wrdata lopath.txt v(vddlo) i(vddlo) v(xcore.lo0) v(xcore.lo1) v(xcore.lo2) v(xcore.lo3)
+.endc
+.end

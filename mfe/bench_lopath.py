@@ -1,0 +1,40 @@
+# ============================================================================
+# bench_lopath.py  gap, duty, edges and current of the LO path
+# ============================================================================
+import os
+
+import numpy as np
+
+from mfe import pulses, records
+
+PHASES = [f"v(xcore.lo{index})" for index in range(4)]
+
+
+def post(run_dir):
+    record = records.read(os.path.join(run_dir, "lopath.txt"))
+    time = records.column(record, "time")
+    supply_trace = records.column(record, "v(vddlo)")
+    current = records.column(record, "i(vddlo)")
+    phases = [records.column(record, name) for name in PHASES]
+
+    supply = float(np.median(supply_trace))
+    if supply <= 0:
+        raise records.RecordError("lopath record: vddlo is not up")
+    half = 0.5 * supply
+    lo_period = pulses.period(time, phases[0], half)
+    cycles = int((time[-1] - time[0]) / lo_period)
+    if cycles < 5:
+        raise records.RecordError(f"lopath record: {cycles} whole LO cycles, at least 5 needed")
+
+    # supply current over whole cycles
+    window = time <= time[0] + cycles * lo_period
+    mean_current = -np.trapezoid(current[window], time[window]) / (cycles * lo_period)
+
+    return {
+        "gap_ps": 1e12 * pulses.least_gap(time, phases, half),
+        "duty_pct": 100 * pulses.widest_pulse(time, phases, half) / lo_period,
+        "edge_ps": 1e12 * pulses.slowest_edge(time, phases, 0.2 * supply, 0.8 * supply),
+        "lo_period_ps": 1e12 * lo_period,
+        "i_vddlo_ma": 1e3 * mean_current,
+        "lo_power_mw": 1e3 * mean_current * supply,
+    }

@@ -1,0 +1,125 @@
+# ============================================================================
+# test_blocker.py  desensitization search and two-tone record tests
+# ============================================================================
+import math
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from mfe import bench_blocker, blocker
+from mfe.records import RecordError
+
+TONE_IF_HZ = 1.6e9
+
+
+def write_record(path, stop_s, tone_amplitude, blocker_amplitude, blocker_if_hz,
+                 blocker_phase, level_dbm=None, seed=5):
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.5, 1.5, int(stop_s / 4e-12))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time *= stop_s / time[-1]
+    differential = (tone_amplitude * np.cos(2 * math.pi * TONE_IF_HZ * time + 0.3)
+                    + blocker_amplitude * np.cos(2 * math.pi * blocker_if_hz * time + blocker_phase))
+    columns = {"time": time, "v(ifip)": 0.25 + differential / 2,
+               "v(ifin)": 0.25 - differential / 2}
+    if level_dbm is not None:
+        columns["level_dbm"] = np.full_like(time, level_dbm)
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, table, fmt="%.10e")
+
+
+def compressed(level_dbm, one_db_dbm):
+    """Tone amplitude falling by 1 dB exactly at one_db_dbm, linear in dB."""
+    return 10 ** (-(1.0 + (level_dbm - one_db_dbm) * 0.2) / 20) * 1e-2
+
+
+class OneDbPointTest(unittest.TestCase):
+
+    def test_interpolates_between_bracketing_levels(self):
+        point, kind = blocker.one_db_point([-10, -5, 0], [0.1, 0.5, 1.5])
+        self.assertEqual(kind, "interpolated")
+        self.assertAlmostEqual(point, -2.5, places=9)
+
+    def test_order_of_levels_does_not_matter(self):
+        forward = blocker.one_db_point([-10, -5, 0, 5], [0.2, 0.4, 0.8, 2.8])
+        backward = blocker.one_db_point([5, 0, -5, -10], [2.8, 0.8, 0.4, 0.2])
+        self.assertEqual(forward, backward)
+        self.assertAlmostEqual(forward[0], 0.5, places=9)
+
+    def test_bounds(self):
+        self.assertEqual(blocker.one_db_point([-10, -5], [0.1, 0.2]), (-5, "above"))
+        self.assertEqual(blocker.one_db_point([-10, -15], [1.5, 1.2]), (-15, "below"))
+
+    def test_garbled_search_fails(self):
+        with self.assertRaises(RecordError):
+            blocker.one_db_point([], [])
+        with self.assertRaises(RecordError):
+            blocker.one_db_point([-10, -10], [0.1, 2])
+        with self.assertRaises(RecordError):
+            blocker.one_db_point([-10, -5], [0.1])
+
+    def test_desense_sign(self):
+        self.assertAlmostEqual(blocker.desense_db(1.0, 10 ** (-1 / 20)), 1.0, places=9)
+        self.assertAlmostEqual(blocker.desense_db(10 ** (-1 / 20), 1.0), -1.0, places=9)
+        with self.assertRaises(RecordError):
+            blocker.desense_db(1.0, 0.0)
+
+
+class TwoToneRecordTest(unittest.TestCase):
+
+    def run_search(self, folder, blocker_phase, levels, one_db_dbm):
+        reference = 1e-2
+        write_record(Path(folder) / "ref.txt", 70e-9, reference, 0.0, 1.73e9, 0.0)
+        for index, level in enumerate(levels, start=1):
+            blocker_amplitude = 0.1 * 10 ** (level / 20)
+            write_record(Path(folder) / f"blk{index}.txt", 160e-9,
+                         compressed(level, one_db_dbm), blocker_amplitude, 1.73e9,
+                         blocker_phase, level_dbm=level)
+        return bench_blocker.post(folder)
+
+    def test_known_desense_in_both_blocker_phases(self):
+        for phase in (0.0, math.pi / 2):
+            with self.subTest(phase=phase), tempfile.TemporaryDirectory() as folder:
+                figures = self.run_search(folder, phase, [-10, -5, 0, 5], 2.0)
+                self.assertAlmostEqual(figures["b1db_dbm"], 2.0, delta=0.05)
+                self.assertEqual(figures["b1db_bound"], 0)
+
+    def test_short_window_would_leak(self):
+        # the blocker IF lies 1.3 bins from the tone in 10 ns, far off a whole number
+        with self.assertRaises(RecordError):
+            bench_blocker.tone_amplitude({"time": np.linspace(0, 200e-9, 10),
+                                          "v(ifip)": np.zeros(10),
+                                          "v(ifin)": np.zeros(10)},
+                                         [1.6e9, 1.73e9], 10e-9)
+
+    def test_missing_reference_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_record(Path(folder) / "blk1.txt", 160e-9, 1e-2, 0.1, 1.73e9, 0.0, level_dbm=-10)
+            with self.assertRaises(RecordError):
+                bench_blocker.post(folder)
+
+    def test_missing_levels_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_record(Path(folder) / "ref.txt", 70e-9, 1e-2, 0.0, 1.73e9, 0.0)
+            with self.assertRaises(RecordError):
+                bench_blocker.post(folder)
+
+    def test_garbled_level_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_record(Path(folder) / "ref.txt", 70e-9, 1e-2, 0.0, 1.73e9, 0.0)
+            path = Path(folder) / "blk1.txt"
+            write_record(path, 160e-9, 1e-2, 0.1, 1.73e9, 0.0, level_dbm=-10)
+            lines = path.read_text().splitlines()
+            lines[1000] = lines[1000].replace("e", "x", 1)
+            path.write_text("\n".join(lines) + "\n")
+            with self.assertRaises(RecordError):
+                bench_blocker.post(folder)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,292 @@
+# ============================================================================
+# test_pulses.py  LO pulse measurements on synthetic records
+# ============================================================================
+import os
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from mfe import bench_lopath, bench_startup, pulses, records
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 1 / 1.9e9
+SUPPLY = 1.2
+
+
+# ----------------------------------------------------------------------------
+# synthetic waveforms
+# ----------------------------------------------------------------------------
+def phase_wave(time, edges, rise=20e-12, fall=20e-12, amplitude=SUPPLY):
+    """Trapezoid pulses; edges holds (rise, fall) times at half amplitude.
+
+    rise and fall are 20-to-80% times, so each ramp lasts 1/0.6 of them.
+    """
+    knots_t, knots_v = [time[0]], [0.0]
+    for start, end in edges:
+        up, down = rise / 0.6, fall / 0.6
+        knots_t += [start - up / 2, start + up / 2, end - down / 2, end + down / 2]
+        knots_v += [0.0, amplitude, amplitude, 0.0]
+    knots_t.append(time[-1])
+    knots_v.append(0.0)
+    return np.interp(time, knots_t, knots_v)
+
+
+def four_phases(time, gaps=(10e-12,) * 4, order=(0, 1, 2, 3), first=0.2e-9, stop=None, shape=None):
+    """Pulses in the given order; gaps[k] is the gap after the k-th slot.
+
+    shape maps a phase index to keyword arguments of phase_wave.
+    """
+    shape = shape or {}
+    stop = time[-1] if stop is None else stop
+    quarter = PERIOD / 4
+    edges = {index: [] for index in range(4)}
+    slot = 0
+    while first + (slot + 1) * quarter + 60e-12 < stop:
+        position = slot % 4
+        start = first + slot * quarter + gaps[(position - 1) % 4] / 2
+        end = first + (slot + 1) * quarter - gaps[position] / 2
+        edges[order[position]].append((start, end))
+        slot += 1
+    return [phase_wave(time, edges[index], **shape.get(index, {})) for index in range(4)]
+
+
+def write_record(folder, name, columns):
+    names = list(columns)
+    table = np.column_stack([columns[key] for key in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in table]
+    Path(folder, name).write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# crossings
+# ----------------------------------------------------------------------------
+class CrossingTest(unittest.TestCase):
+    def test_rise_and_fall_are_told_apart(self):
+        time = np.linspace(0, 100e-12, 1001)
+        signal = np.interp(time, [0, 20e-12, 30e-12, 90e-12], [0, 1, 1, 0])
+        rise = pulses.crossings(time, signal, 0.5, "rise")
+        fall = pulses.crossings(time, signal, 0.5, "fall")
+        self.assertEqual(len(rise), 1)
+        self.assertEqual(len(fall), 1)
+        self.assertAlmostEqual(rise[0] * 1e12, 10.0, places=6)
+        self.assertAlmostEqual(fall[0] * 1e12, 60.0, places=6)
+
+    def test_bad_direction_and_time_raise(self):
+        time = np.linspace(0, 1, 11)
+        with self.assertRaises(ValueError):
+            pulses.crossings(time, time, 0.5, "up")
+        with self.assertRaises(pulses.PulseError):
+            pulses.crossings(time[::-1], time, 0.5, "rise")
+        with self.assertRaises(pulses.PulseError):
+            pulses.crossings(time, time[:5], 0.5, "rise")
+
+
+# ----------------------------------------------------------------------------
+# gap, duty and edges
+# ----------------------------------------------------------------------------
+class GapTest(unittest.TestCase):
+    time = np.arange(0, 4.5e-9, 0.5e-12)
+
+    def gap_ps(self, phases):
+        return 1e12 * pulses.least_gap(self.time, phases, SUPPLY / 2)
+
+    def test_known_gap(self):
+        self.assertAlmostEqual(self.gap_ps(four_phases(self.time)), 10.0, places=2)
+
+    def test_overlap_is_negative(self):
+        phases = four_phases(self.time, gaps=(-20e-12,) * 4)
+        self.assertAlmostEqual(self.gap_ps(phases), -20.0, places=2)
+
+    def test_least_gap_in_both_orders(self):
+        first = four_phases(self.time, gaps=(4e-12, 8e-12, 12e-12, 8e-12))
+        second = four_phases(self.time, gaps=(12e-12, 8e-12, 4e-12, 8e-12))
+        self.assertAlmostEqual(self.gap_ps(first), 4.0, places=2)
+        self.assertAlmostEqual(self.gap_ps(second), 4.0, places=2)
+
+    def test_wrap_from_lo3_to_lo0(self):
+        phases = four_phases(self.time, gaps=(9e-12, 9e-12, 9e-12, -3e-12))
+        self.assertAlmostEqual(self.gap_ps(phases), -3.0, places=2)
+
+    def test_gap_uses_fall_then_rise(self):
+        # Slow rises and fast falls move the half-level points apart.
+        # Reading rise for fall would give 20 ps here.
+        shape = {index: {"rise": 30e-12, "fall": 10e-12} for index in range(4)}
+        phases = four_phases(self.time, gaps=(6e-12,) * 4, shape=shape)
+        self.assertAlmostEqual(self.gap_ps(phases), 6.0, places=2)
+        low, high = 0.2 * SUPPLY, 0.8 * SUPPLY
+        slowest = pulses.slowest_edge(self.time, phases, low, high)
+        self.assertAlmostEqual(slowest * 1e12, 30.0, places=2)
+
+    def test_shared_pulse_overlaps(self):
+        # lo0 wired to I&Q is a copy of lo1
+        phases = four_phases(self.time)
+        phases[0] = phases[1].copy()
+        self.assertLess(self.gap_ps(phases), -100.0)
+
+    def test_wrong_order_raises(self):
+        phases = four_phases(self.time, order=(0, 3, 2, 1))
+        with self.assertRaises(pulses.PulseError):
+            self.gap_ps(phases)
+
+    def test_stuck_phase_raises(self):
+        phases = four_phases(self.time)
+        phases[2] = np.zeros_like(self.time)
+        with self.assertRaises(pulses.PulseError):
+            self.gap_ps(phases)
+
+    def test_widest_pulse_in_both_orders(self):
+        narrow = four_phases(self.time, gaps=(10e-12,) * 4)
+        wide = four_phases(self.time, gaps=(4e-12,) * 4)
+        half = SUPPLY / 2
+        expected = PERIOD / 4 - 4e-12
+        for phases in ([wide[0]] + narrow[1:], narrow[:3] + [wide[3]]):
+            width = pulses.widest_pulse(self.time, phases, half)
+            self.assertAlmostEqual(width * 1e12, expected * 1e12, places=2)
+
+    def test_slowest_edge_in_both_orders(self):
+        low, high = 0.2 * SUPPLY, 0.8 * SUPPLY
+        for slow in (0, 3):
+            phases = four_phases(self.time, shape={slow: {"fall": 28e-12}})
+            slowest = pulses.slowest_edge(self.time, phases, low, high)
+            self.assertAlmostEqual(slowest * 1e12, 28.0, places=2)
+
+    def test_runt_raises(self):
+        low, high = 0.2 * SUPPLY, 0.8 * SUPPLY
+        phases = four_phases(self.time)
+        runt = phase_wave(self.time, [(1.15e-9, 1.22e-9)], amplitude=0.6 * SUPPLY)
+        phases[1] = np.maximum(phases[1], runt)
+        with self.assertRaises(pulses.PulseError):
+            pulses.slowest_edge(self.time, phases, low, high)
+
+
+# ----------------------------------------------------------------------------
+# start-up
+# ----------------------------------------------------------------------------
+class ReadyTest(unittest.TestCase):
+    time = np.arange(0, 40e-9, 2e-12)
+    ramp = np.interp(time, [0, 5e-9, 15e-9, 40e-9], [0, 0, SUPPLY, SUPPLY])
+
+    def first_rise(self, phases, after):
+        rises = np.concatenate([pulses.crossings(self.time, phase, SUPPLY / 2, "rise")
+                                for phase in phases])
+        return rises[rises >= after].min()
+
+    def test_lo_before_ramp_end(self):
+        # counted from the ramp start at 5 ns, so about 3 ns and never negative
+        phases = four_phases(self.time, first=8e-9)
+        ready = pulses.ready_time(self.time, self.ramp, phases, PERIOD)
+        self.assertAlmostEqual(ready, self.first_rise(phases, 0) - 5e-9, delta=1e-12)
+        self.assertGreater(ready, 2.9e-9)
+
+    def test_ramp_start_from_record(self):
+        start, final = pulses.ramp_start(self.time, self.ramp)
+        self.assertAlmostEqual(start * 1e9, 5.0, places=3)
+        self.assertAlmostEqual(final, SUPPLY, places=6)
+
+    def test_garbage_before_ready(self):
+        # overlapping pulses up to 20 ns, correct ones after
+        early = four_phases(self.time, gaps=(-40e-12,) * 4, first=6e-9, stop=20e-9)
+        late = four_phases(self.time, first=20.5e-9)
+        phases = [np.maximum(one, two) for one, two in zip(early, late)]
+        ready = pulses.ready_time(self.time, self.ramp, phases, PERIOD)
+        self.assertAlmostEqual(ready, self.first_rise(late, 20.4e-9) - 5e-9, delta=1e-12)
+
+    def test_wrong_order_is_never_ready(self):
+        phases = four_phases(self.time, order=(0, 3, 2, 1), first=8e-9)
+        self.assertIsNone(pulses.ready_time(self.time, self.ramp, phases, PERIOD))
+
+    def test_overlapping_pulses_are_not_ready(self):
+        phases = four_phases(self.time, gaps=(10e-12, -20e-12, 10e-12, 10e-12), first=8e-9)
+        self.assertIsNone(pulses.ready_time(self.time, self.ramp, phases, PERIOD))
+
+    def test_low_pulses_are_not_ready(self):
+        phases = four_phases(self.time, first=8e-9, shape={1: {"amplitude": 0.7 * SUPPLY}})
+        self.assertIsNone(pulses.ready_time(self.time, self.ramp, phases, PERIOD))
+
+    def test_stopped_lo_is_not_ready(self):
+        phases = four_phases(self.time, first=8e-9, stop=30e-9)
+        self.assertIsNone(pulses.ready_time(self.time, self.ramp, phases, PERIOD))
+
+    def test_record_after_ramp_raises(self):
+        phases = four_phases(self.time, first=8e-9)
+        flat = np.full_like(self.time, SUPPLY)
+        with self.assertRaises(pulses.PulseError):
+            pulses.ready_time(self.time, flat, phases, PERIOD)
+
+
+# ----------------------------------------------------------------------------
+# bench post scripts
+# ----------------------------------------------------------------------------
+class PostTest(unittest.TestCase):
+    def lopath_columns(self, length=4.2105e-9, current=-15e-3):
+        time = np.arange(0, length, 0.5e-12)
+        phases = four_phases(time, first=0.1e-9)
+        columns = {"time": time, "v(vddlo)": np.full_like(time, SUPPLY),
+                   "i(vddlo)": np.full_like(time, current)}
+        columns.update({name: phase for name, phase in zip(bench_lopath.PHASES, phases)})
+        return columns
+
+    def test_lopath_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_record(folder, "lopath.txt", self.lopath_columns())
+            figures = bench_lopath.post(folder)
+        self.assertAlmostEqual(figures["gap_ps"], 10.0, places=1)
+        self.assertAlmostEqual(figures["duty_pct"], 100 * (PERIOD / 4 - 10e-12) / PERIOD, places=1)
+        self.assertAlmostEqual(figures["edge_ps"], 20.0, places=1)
+        self.assertAlmostEqual(figures["i_vddlo_ma"], 15.0, places=2)
+        self.assertAlmostEqual(figures["lo_power_mw"], 18.0, places=2)
+
+    def test_lopath_short_record_raises(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_record(folder, "lopath.txt", self.lopath_columns(length=2e-9))
+            with self.assertRaises(records.RecordError):
+                bench_lopath.post(folder)
+
+    def test_lopath_missing_column_raises(self):
+        columns = self.lopath_columns()
+        del columns["v(xcore.lo2)"]
+        with tempfile.TemporaryDirectory() as folder:
+            write_record(folder, "lopath.txt", columns)
+            with self.assertRaises(records.RecordError):
+                bench_lopath.post(folder)
+
+    def test_missing_records_raise(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(records.RecordError):
+                bench_lopath.post(folder)
+            with self.assertRaises(records.RecordError):
+                bench_startup.post(folder)
+
+    def test_garbled_records_raise(self):
+        with self.assertRaises(records.RecordError):
+            bench_lopath.post(CASES / "lopath_garbled")
+        with self.assertRaises(records.RecordError):
+            bench_startup.post(CASES / "startup_truncated")
+
+    def test_startup_figure(self):
+        time = np.arange(0, 40e-9, 2e-12)
+        ramp = np.interp(time, [0, 2e-9, 12e-9, 40e-9], [0, 0, SUPPLY, SUPPLY])
+        phases = four_phases(time, first=9e-9)
+        columns = {"time": time, "v(vddlo)": ramp}
+        columns.update({name: phase for name, phase in zip(bench_startup.PHASES, phases)})
+        with tempfile.TemporaryDirectory() as folder:
+            write_record(folder, "startup.txt", columns)
+            figures = bench_startup.post(folder)
+        self.assertAlmostEqual(figures["ready_ns"], 7.0 + 10e-12 / 2 * 1e9, places=2)
+
+    def test_startup_never_ready_raises(self):
+        time = np.arange(0, 40e-9, 2e-12)
+        ramp = np.interp(time, [0, 2e-9, 12e-9, 40e-9], [0, 0, SUPPLY, SUPPLY])
+        phases = four_phases(time, order=(0, 3, 2, 1), first=9e-9)
+        columns = {"time": time, "v(vddlo)": ramp}
+        columns.update({name: phase for name, phase in zip(bench_startup.PHASES, phases)})
+        with tempfile.TemporaryDirectory() as folder:
+            write_record(folder, "startup.txt", columns)
+            with self.assertRaises(pulses.PulseError):
+                bench_startup.post(folder)
+
+
+if __name__ == "__main__":
+    unittest.main()
