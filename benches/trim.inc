@@ -9,6 +9,9 @@
 * ----------------------------------------------------------------------------
 * Trim code and target
 * ----------------------------------------------------------------------------
+* The target sits 10 MHz above the IF, so the tank stays slightly inductive at
+* 1.6 GHz and offsets the RF-node capacitance. Above about 1.615 GHz the slow
+* corners run out of codes.
 .param trim_code       = 16
 .param trim_target_ghz = 1.61
 .param trim_b0         = {trim_code - 2*floor(trim_code/2)}
