@@ -51,7 +51,7 @@ while $count < 5
   let level_dbm = 0*time + $level
   let count = $count + 1
   set count = $&count
-  wrdata blk$count.txt v(ifip) v(ifin) level_dbm
+  wrdata blk{$count}.txt v(ifip) v(ifin) level_dbm
   let vif = v(ifip) - v(ifin)
   let vcos = vif*cos(2*pi*1.6e9*time)
   let vsin = vif*sin(2*pi*1.6e9*time)

@@ -9,11 +9,11 @@
 * ----------------------------------------------------------------------------
 * Trim code and target
 * ----------------------------------------------------------------------------
-* The target sits 10 MHz above the IF, so the tank stays slightly inductive at
-* 1.6 GHz and offsets the RF-node capacitance. Above about 1.615 GHz the slow
-* corners run out of codes.
+* A target 10 MHz above the IF improved S11 into the filters by 1 dB and the
+* loss by 0.05 dB at tt, but moved S11 into 200 ohm resistors 1.7 dB away, so
+* the target stays at the IF.
 .param trim_code       = 16
-.param trim_target_ghz = 1.61
+.param trim_target_ghz = 1.6
 .param trim_b0         = {trim_code - 2*floor(trim_code/2)}
 .param trim_b1         = {floor(trim_code/2) - 2*floor(trim_code/4)}
 .param trim_b2         = {floor(trim_code/4) - 2*floor(trim_code/8)}

@@ -21,7 +21,7 @@ def post(run_dir):
     if supply <= 0:
         raise records.RecordError("lopath record: vddlo is not up")
     half = 0.5 * supply
-    lo_period = pulses.period(time, phases[0], half)
+    lo_period = pulses.lo_period(time, phases, half)
     cycles = int((time[-1] - time[0]) / lo_period)
     if cycles < 5:
         raise records.RecordError(f"lopath record: {cycles} whole LO cycles, at least 5 needed")
@@ -35,6 +35,7 @@ def post(run_dir):
         "duty_pct": 100 * pulses.widest_pulse(time, phases, half) / lo_period,
         "edge_ps": 1e12 * pulses.slowest_edge(time, phases, 0.2 * supply, 0.8 * supply),
         "lo_period_ps": 1e12 * lo_period,
+        "phases_running": len(pulses.running(time, phases, half)),
         "i_vddlo_ma": 1e3 * mean_current,
         "lo_power_mw": 1e3 * mean_current * supply,
     }

@@ -52,6 +52,20 @@ def period(time, signal, level):
     return float(np.median(np.diff(rises)))
 
 
+def running(time, phases, level):
+    """Indices of the phases that pulse at least twice."""
+    return [index for index, phase in enumerate(phases)
+            if len(crossings(time, phase, level, "rise")) >= 2]
+
+
+def lo_period(time, phases, level):
+    """Median period over the phases that run."""
+    alive = running(time, phases, level)
+    if not alive:
+        raise PulseError("no phase pulses, no period")
+    return float(np.median([period(time, phases[index], level) for index in alive]))
+
+
 # ----------------------------------------------------------------------------
 # gap, duty and edges of a running LO
 # ----------------------------------------------------------------------------
@@ -60,16 +74,19 @@ def least_gap(time, phases, level):
 
     Each fall of phase k is paired with the nearest rise of phase k+1 (lo3
     wraps to lo0) within 3/8 of a period. A fall without such a rise means the
-    phases are out of order, which raises.
+    phases are out of order, which raises. A phase that never pulses overlaps
+    nothing, so its pairs are left out.
     """
     time = np.asarray(time, dtype=float)
-    lo_period = period(time, phases[0], level)
-    window = 0.375 * lo_period
+    window = 0.375 * lo_period(time, phases, level)
+    alive = running(time, phases, level)
     least = None
     for index, phase in enumerate(phases):
-        following = phases[(index + 1) % len(phases)]
+        following_index = (index + 1) % len(phases)
+        if index not in alive or following_index not in alive:
+            continue
         falls = crossings(time, phase, level, "fall")
-        rises = crossings(time, following, level, "rise")
+        rises = crossings(time, phases[following_index], level, "rise")
         for fall in falls:
             if fall - window < time[0] or fall + window > time[-1]:
                 continue

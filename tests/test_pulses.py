@@ -130,11 +130,24 @@ class GapTest(unittest.TestCase):
         with self.assertRaises(pulses.PulseError):
             self.gap_ps(phases)
 
-    def test_stuck_phase_raises(self):
-        phases = four_phases(self.time)
+    def test_stuck_phase_is_left_out(self):
+        phases = four_phases(self.time, gaps=(7e-12, 5e-12, 9e-12, 11e-12))
         phases[2] = np.zeros_like(self.time)
+        # only the pairs lo3 to lo0 and lo0 to lo1 remain
+        self.assertAlmostEqual(self.gap_ps(phases), 7.0, places=2)
+        self.assertEqual(pulses.running(self.time, phases, SUPPLY / 2), [0, 1, 3])
+
+    def test_no_running_phase_raises(self):
+        phases = [np.zeros_like(self.time)] * 4
         with self.assertRaises(pulses.PulseError):
             self.gap_ps(phases)
+
+    def test_shared_pulse_with_dead_phases_still_overlaps(self):
+        # lo0 and lo1 both I&Q, lo3 stuck: the copy still reads an overlap
+        phases = four_phases(self.time)
+        phases[0] = phases[1].copy()
+        phases[3] = np.zeros_like(self.time)
+        self.assertLess(self.gap_ps(phases), -100.0)
 
     def test_widest_pulse_in_both_orders(self):
         narrow = four_phases(self.time, gaps=(10e-12,) * 4)
@@ -237,6 +250,7 @@ class PostTest(unittest.TestCase):
         self.assertAlmostEqual(figures["edge_ps"], 20.0, places=1)
         self.assertAlmostEqual(figures["i_vddlo_ma"], 15.0, places=2)
         self.assertAlmostEqual(figures["lo_power_mw"], 18.0, places=2)
+        self.assertEqual(figures["phases_running"], 4)
 
     def test_lopath_short_record_raises(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -1,0 +1,86 @@
+# Mixer-first acoustic-filtering receive front end
+
+This IP is the receive front end of a multi-band receiver in IHP SG13G2, on sg13_lv
+devices. A four-path passive mixer translates an LO-tuned RF band onto a fixed 1.6 GHz
+acoustic filter. Four NMOS switches on a single-ended 50 ohm input are clocked by 25%
+non-overlapping pulses at 1.9 GHz, so 3.5 GHz RF converts to 1.6 GHz. A differential LC
+tank at each IF port, right after the switches, stays open in the filter passband and
+shorts the impedance aliases at 2.2, 3.5 and 5.4 GHz that would otherwise spoil the match
+and the loss. Its capacitance is a cap_cmim bank set by a static 5-bit trim code.
+
+## 1. Block diagram
+
+The IP is built from the blocks shown below. Paths 0 and 2 form the differential I port,
+paths 1 and 3 the Q port.
+
+```
+           vcm ──rhigh──┐                      ┌── coil I (8 nH, Q 13, k 0.8) ── centre tap ──rhigh── vcm, 34 pF
+rf ─┤├─────────────────●── sw0 ── ifip ──●─────┤   cap bank I, p to n, t0..t4            ├── filter I ── 200 ohm
+  18 pF                ├── sw2 ── ifin ──●─────┘
+                       ├── sw1 ── ifqp ──●───── tank Q, same as I ─────────────────────── filter Q ── 200 ohm
+                       └── sw3 ── ifqn ──●
+                             ▲ lo0..lo3 (lo0 = I&Qb, lo1 = I&Q, lo2 = Ib&Q, lo3 = Ib&Qb; I leads Q)
+ckp/ckn ─┤├─ CML buffer ─ CML ÷2 ─ CML-to-CMOS (I, Ib, Q, Qb) ─ AND x4 ─ drivers x4 ─┘
+replica bias ─ vcm (one switch Vgs below vddlo), nbias
+```
+
+The cells are listed in the table below. Each is one hand-written SPICE file in `spice/`.
+
+| Cell | Function |
+|---|---|
+| mfe_switch | four NMOS switches, 175 um each, bulk at vss |
+| mfe_pulse | phase buffers, four AND gates and switch drivers on vddlo |
+| mfe_divider | CML clock buffer, master-slave divide-by-two, CML-to-CMOS converters |
+| mfe_bias | Vgs-over-R reference, CML tail bias and switch-replica common mode |
+| mfe_tankcap | cap_cmim bank of one IF port, 5-bit binary plus fixed part, p to n |
+| mfe_coil | lumped model of the centre-tapped coil, the one non-kit element |
+| mfe_core | parent of mfe_switch and mfe_pulse with the gate-line wire loads |
+| mfe_top | the whole IP with DC blocks, vcm feeds, decaps and wire loads |
+
+The IP ports are listed below.
+
+| Port | Type | Description |
+|---|---|---|
+| rf | input | RF input, 50 ohm, AC-coupled on chip |
+| ckp, ckn | input | 3.8 GHz clock, 50 ohm per side, AC-coupled on chip |
+| ifip, ifin, ifqp, ifqn | inout | IF ports to the filters (tank nodes) |
+| t0 to t4 | input | static tank trim code, CMOS levels, one code for both tanks |
+| vdd | supply | bias and cap-bank switches, 1.08 to 1.32 V |
+| vddlo | supply | LO path from the divider to the drivers, 1.08 to 1.32 V |
+| vss | ground | |
+
+## 2. Results
+
+RESULTS
+
+## 3. Use
+
+The project needs these tools, which the CI machine has installed:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the sign-off command; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
+| ngspice 45 | every simulation, with the OSDI models of the PDK |
+| IHP SG13G2 PDK under `$PDK_ROOT` | sg13_lv devices, rhigh and cap_cmim |
+| Python 3.11 with NumPy 2 | the measurements that turn records into figures |
+
+Two commands do all the set-up and work on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs the frontend testbench at tt and prints its figures |
+| `make test` | runs the unit tests of the measurements, then `signoff run` on every configuration in `signoff/` |
+
+`.ci/run` installs what CI uses, calls `make test` and prints `signoff/pending`, the list
+of what is not met yet.
+
+## 4. Files
+
+| Folder | Contents |
+|---|---|
+| `spice/` | the cells and their parents |
+| `benches/` | ngspice testbenches, the acoustic filter model and the shared trim search |
+| `mfe/` | Python measurements that turn simulation records into figures |
+| `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review and notes on design failures |
