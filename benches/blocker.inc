@@ -36,14 +36,19 @@ meas tran refsin avg vsin from=60n to=70n
 let reference = 2*sqrt(refcos^2 + refsin^2)
 set reference = $&reference
 
-* Levels step by 10 dB from -10 dBm, upwards while the tone holds within
-* 1 dB and downwards otherwise. Once the 1 dB point is bracketed, one more
-* level is run halfway between, so a search takes at most five levels. The
-* post script takes the figure from the records.
+* Levels start at -10 dBm and move by 10 dB, upwards while the tone holds
+* within 1 dB and downwards otherwise. From the second level on, the next
+* level is extrapolated from the last two, with the desensitization in dB taken
+* as a power law of the blocker power, and kept between 2 and 10 dB away. Once
+* the 1 dB point is bracketed the search stops, so it takes at most five
+* levels. No level is run above +10 dBm or below -40 dBm, where the post
+* script reports the last level as a bound. It takes every figure from the
+* records.
 set level = -10
 set step = 10
 set count = 0
-set fine = 0
+set previous_level = 0
+set previous_desense = 0
 while $count < 5
   alterparam pblk_dbm = $level
   reset
@@ -60,32 +65,51 @@ while $count < 5
   let desense = 20*log10($reference/(2*sqrt(levcos^2 + levsin^2)))
   echo "level $level dBm: desense $&desense dB"
 
-  if $fine = 1
-    break
-  end
   if $count = 1
     if desense >= 1
       set step = -10
     end
-  end
-  let crossed = 0
-  if $count > 1
+  else
     if $step > 0
       if desense >= 1
-        let crossed = 1
+        break
       end
     else
       if desense < 1
-        let crossed = 1
+        break
       end
     end
   end
-  if crossed = 1
-    set fine = 1
-    let next = $level - $step/2
-  else
-    let next = $level + $step
+
+  let move = $step
+  if $count > 1
+    if desense > 0.01
+      if $previous_desense > 0.01
+        let slope = (log10(desense) - log10($previous_desense))/($level - $previous_level)
+        if abs(slope) > 1e-3
+          let move = -log10(desense)/slope
+        end
+      end
+    end
   end
+  if $step > 0
+    if move < 2
+      let move = 2
+    end
+    if move > 10
+      let move = 10
+    end
+  else
+    if move > -2
+      let move = -2
+    end
+    if move < -10
+      let move = -10
+    end
+  end
+  set previous_level = $level
+  set previous_desense = $&desense
+  let next = $level + move
   set level = $&next
   if $level > 10
     break

@@ -55,9 +55,9 @@ def evaluate(run_dir, offset_hz, window_s):
     point, kind = blocker.one_db_point(levels, desense)
     figures = {"b1db_dbm": point, "levels_run": len(levels),
                "b1db_bound": {"interpolated": 0, "above": 1, "below": -1}[kind]}
-    for level, value in sorted(zip(levels, desense)):
-        name = f"desense_{'m' if level < 0 else 'p'}{abs(round(level)):g}dbm_db"
-        figures[name] = value
+    for number, (level, value) in enumerate(zip(levels, desense), start=1):
+        figures[f"level{number}_dbm"] = level
+        figures[f"desense{number}_db"] = value
     return figures
 
 

@@ -34,22 +34,30 @@ def write_record(path, stop_s, tone_amplitude, blocker_amplitude, blocker_if_hz,
 
 
 def compressed(level_dbm, one_db_dbm):
-    """Tone amplitude falling by 1 dB exactly at one_db_dbm, linear in dB."""
-    return 10 ** (-(1.0 + (level_dbm - one_db_dbm) * 0.2) / 20) * 1e-2
+    """Tone amplitude whose drop in dB grows as the blocker power, 1 dB at one_db_dbm."""
+    return 10 ** (-(10 ** ((level_dbm - one_db_dbm) / 10)) / 20) * 1e-2
 
 
 class OneDbPointTest(unittest.TestCase):
 
-    def test_interpolates_between_bracketing_levels(self):
-        point, kind = blocker.one_db_point([-10, -5, 0], [0.1, 0.5, 1.5])
+    def test_interpolates_a_power_law_exactly(self):
+        # desense 0.25 dB at -10 dBm, four times more every 10 dB: 1 dB at 0 dBm
+        point, kind = blocker.one_db_point([-10, 10], [0.25, 4.0])
         self.assertEqual(kind, "interpolated")
-        self.assertAlmostEqual(point, -2.5, places=9)
+        self.assertAlmostEqual(point, 0.0, places=9)
+
+    def test_interpolates_linearly_from_a_negative_value(self):
+        # a small gain rise below the bracket gives no power law
+        point, kind = blocker.one_db_point([-10, 0], [-1.0, 3.0])
+        self.assertEqual(kind, "interpolated")
+        self.assertAlmostEqual(point, -5.0, places=9)
 
     def test_order_of_levels_does_not_matter(self):
         forward = blocker.one_db_point([-10, -5, 0, 5], [0.2, 0.4, 0.8, 2.8])
         backward = blocker.one_db_point([5, 0, -5, -10], [2.8, 0.8, 0.4, 0.2])
         self.assertEqual(forward, backward)
-        self.assertAlmostEqual(forward[0], 0.5, places=9)
+        expected = 5 * math.log10(1 / 0.8) / math.log10(2.8 / 0.8)
+        self.assertAlmostEqual(forward[0], expected, places=9)
 
     def test_bounds(self):
         self.assertEqual(blocker.one_db_point([-10, -5], [0.1, 0.2]), (-5, "above"))
