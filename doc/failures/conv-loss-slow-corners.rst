@@ -1,10 +1,10 @@
 Conversion loss at the slow corners
 ===================================
 
-The first full sign-off run gave a conversion loss of 9.74 dB at tt and
-9.33 dB at ff_cold, but 11.17 dB at ss_hot and 11.71 dB at ss_cold, against
-the specification's 10 dB. S11 met its limit at every corner, with at least
-3 dB to spare.
+The sign-off run on the schematic (signoff run signoff/mixer.toml, commit
+d9bb910) gave a conversion loss of 9.79 dB at tt and 9.32 dB at ff_cold, but
+11.17 dB at ss_hot and 11.71 dB at ss_cold, against the specification's
+10 dB. S11 met its limit at every corner, with at least 3 dB to spare.
 
 The pulses shrink at the slow corners. The lopath testbench gives a gap of
 11.9 ps and a pulse of 22.8% of the LO period at tt, but gaps of 34.5 and
@@ -14,7 +14,8 @@ both grow by about three times. R_sw rises from 7.1 to 8.1 ohm at the same
 corners and adds a few tenths of a dB.
 
 Pulse variants were simulated on copies of the lopath and frontend decks,
-outside sign-off. Every figure below is from the schematic.
+outside sign-off, with the trim target then at 1.61 GHz, which moves the loss
+by less than 0.05 dB. Every figure below is from the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -51,7 +51,62 @@ The IP ports are listed below.
 
 ## 2. Results
 
-RESULTS
+Every figure below comes from one sign-off run, `signoff run signoff/mixer.toml` on commit
+d9bb910, in which every block was simulated as its schematic (SPICE netlist with the PDK's
+junction areas and estimated wire loads). No layout is extracted yet and no figure comes from
+the model. The table gives each locked row with its limit and its worst value over the corners
+that the row names.
+
+| Row | Limit | Worst value | Corner | From | Status |
+|---|---|---|---|---|---|
+| conv_loss | at most 10 dB | 11.71 dB (9.79 dB at tt) | ss_cold | schematic | open |
+| s11 | at most -8 dB | -11.32 dB | ss_cold | schematic | met |
+| s11_vs_resistors | at most 1.5 dB | 1.29 dB | tt | schematic | met |
+| blocker_130m | at least -10 dBm | -2.65 dBm | ss_cold | schematic | met |
+| nf_85c | at most 11 dB | not measured | | model, not built | open |
+| lo_power | at most 24 mW | 18.71 mW | tt | schematic | met |
+| blocker_65m (stretch) | at least -8 dBm | 0.70 dBm | tt | schematic | met |
+| quadrature_typical | at least 25 dB | 36.13 dB | tt | schematic | met |
+| quadrature | at least 25 dB | 36.13 dB | tt | schematic | met |
+| lo_gap | at least 0 ps | 10.29 ps | ff_cold | schematic | met |
+| lo_gap_mismatch | at least 0 ps | 4.69 ps | tt, sample 26 of 30 | schematic | met |
+| startup | at most 50 ns | 28.25 ns | ss_hot | schematic | met |
+| model_agreement | at most 1 dB | not measured | | model, not built | open |
+| ctrl_bench, ctrl_reset | 0 | not measured | | logic, not built | open |
+| ctrl_route, ctrl_setup_slack, ctrl_hold_slack | 0, 0 ns, 0 ns | not measured | | logic, not built | open |
+
+The project adds its own rows, from the design review, in the same run.
+
+| Row | Limit | Worst value | Corner | From | Status |
+|---|---|---|---|---|---|
+| r_sw_window | 5.5 to 9 ohm | 6.39 to 8.10 ohm (7.11 ohm at tt) | ff_cold, ss_cold | schematic | met |
+| r_sw_vddlo_low | 5.5 to 9 ohm | 6.62 to 8.23 ohm | ff_cold, ss_cold | schematic | met |
+| r_sw_vddlo_high | 5.5 to 9 ohm | 6.29 to 7.67 ohm | ff_cold, ss_cold | schematic | met |
+| conv_loss_supplies_apart | at most 10 dB | 11.75 dB | ss_cold, vdd 0.12 V above vddlo | schematic | open |
+
+The figures of the frontend testbench at each corner, from the same run, are listed below.
+
+| Corner | Trim code | conv_loss_db | s11_db | iq_irr_db | lo_power_mw |
+|---|---|---|---|---|---|
+| tt | 16 | 9.79 | -14.71 | 36.13 | 18.71 |
+| ss_hot | 8 | 11.17 | -12.76 | 36.74 | 13.45 |
+| ss_cold | 8 | 11.71 | -11.32 | 36.52 | 12.92 |
+| ff_cold | 25 | 9.32 | -14.26 | 37.44 | 24.02 |
+
+Conversion loss misses its limit at ss_hot and ss_cold because the LO pulses shrink from
+22.8% of the period at tt to 18.2% at 1.08 V, as the note "Conversion loss at the slow
+corners" in doc/failures explains with the variants tried. Every open item is listed with its reason in `signoff/pending`, which CI prints.
+The planted fault (one AND gate wired to I&Q in place of I&Qb) is caught by lo_gap.
+
+The LO pulses at the switch gates and the I output at every corner are plotted below. Both
+plots are made from the same run by `python3 -m mfe.plots build/signoff/mixer/spec doc/plots`.
+
+![LO pulses at tt](doc/plots/lo_pulses_tt.png)
+
+![I output at every corner](doc/plots/if_output_corners.png)
+
+That run took 17.6 minutes on 8 cores and 89 CPU minutes. Its longest simulation, blocker65
+at tt, took 14 minutes.
 
 ## 3. Use
 
