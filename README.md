@@ -106,7 +106,9 @@ plots are made from the same run by `python3 -m mfe.plots build/signoff/mixer/sp
 ![I output at every corner](doc/plots/if_output_corners.png)
 
 That run took 17.6 minutes on 8 cores and 89 CPU minutes. Its longest simulation, blocker65
-at tt, took 14 minutes.
+at tt, took 14 minutes. CI itself (`.ci/run` on a clean clone of commit a8a8e4b, with an empty
+HOME) took 15.9 minutes on 8 cores and 77 CPU minutes, ended with `SIGNOFF OPEN` and exit 0,
+and gave the same figures.
 
 ## 3. Use
 
