@@ -1,7 +1,6 @@
 # ============================================================================
 # bench_blocker.py  blocker 1 dB desensitization, 130 MHz offset
 # ============================================================================
-import math
 from pathlib import Path
 
 from mfe import blocker, phasor, records

@@ -1,7 +1,6 @@
 # ============================================================================
 # bench_frontend.py  conversion, match, quadrature and LO power figures
 # ============================================================================
-import math
 from pathlib import Path
 
 from mfe import phasor, records

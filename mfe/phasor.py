@@ -42,12 +42,9 @@ def phasor(time, values, frequency, start, stop):
     The samples need not be evenly spaced, because ngspice steps adaptively,
     so the integral is taken by the trapezoid rule on the samples themselves.
     """
-    cycles = frequency * (stop - start)
     if frequency < 0:
         raise RecordError("negative frequency")
-    if frequency > 0 and abs(cycles - round(cycles)) > COHERENCE_TOLERANCE:
-        raise RecordError(
-            f"{cycles:.4f} cycles of {frequency:g} Hz in the window, not a whole number")
+    check_coherent([frequency], start, stop)
 
     window_time, window_values = window(time, values, start, stop)
     rotor = np.exp(-2j * math.pi * frequency * window_time)

@@ -3,8 +3,10 @@
 # ============================================================================
 import numpy as np
 
+from mfe.records import RecordError
 
-class PulseError(ValueError):
+
+class PulseError(RecordError):
     """The waveforms hold no measurable pulse train."""
 
 
