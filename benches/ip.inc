@@ -8,7 +8,11 @@
 * vdd_offset moves the bias supply alone, for runs with the two supplies apart
 .param vdd_offset = 0
 vdd    vdd    0 {vdd + vdd_offset}
-vddlo  vddlo  0 {vdd}
+vddlo  vddlo_board 0 {vdd}
+
+* vddlo bond wire, so the on-chip decoupling carries the drivers' charge
+rbond  vddlo_board vddlo_wire 0.2
+lbond  vddlo_wire  vddlo      1n
 
 * clock, 50 ohm per side, 0.3 V peak open circuit
 vckp   ckps   0     sin(0  0.3 3.8g)

@@ -33,9 +33,17 @@ rif1  if1 vcm 50
 rif2  if2 vcm 50
 rif3  if3 vcm 50
 
+* ----------------------------------------------------------------------------
+* switch replica for the conduction level, gate low through the transient
+* ----------------------------------------------------------------------------
+vrs   rs  0  0.25
+vrd   rd  rs 10m
+vrg   rg  0  0
+xrsw  rd  rg rs 0 sg13_lv_nmos w=175u l=0.13u ng=70
+
 .control
 set num_threads=1
-save v(vcm) v(vddlo) i(vddlo) v(xcore.lo0) v(xcore.lo1) v(xcore.lo2) v(xcore.lo3)
+save v(vcm) v(vddlo) i(vddlo) v(xcore.lo0) v(xcore.lo1) v(xcore.lo2) v(xcore.lo3) v(rg) v(rs) i(vrd)
 
 * operating point
 op
@@ -49,6 +57,15 @@ end
 tran 0.5p 16.2105n 12n 1p
 set wr_singlescale
 set wr_vecnames
-wrdata lopath.txt v(vddlo) i(vddlo) v(xcore.lo0) v(xcore.lo1) v(xcore.lo2) v(xcore.lo3)
+wrdata lopath.txt v(vddlo) i(vddlo) v(vcm) v(xcore.lo0) v(xcore.lo1) v(xcore.lo2) v(xcore.lo3)
+
+* Ron of one switch against its gate, source at the mean vcm of the run
+let vcm_mean = mean(v(vcm))
+let gate_top = mean(v(vddlo)) + 0.1
+alter vrs dc = vcm_mean
+dc vrg 0 $&gate_top 2m
+let gate_source = v(rg) - v(rs)
+let ron = 10m/abs(i(vrd))
+wrdata ron.txt gate_source ron
 .endc
 .end

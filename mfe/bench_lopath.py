@@ -5,7 +5,7 @@ import os
 
 import numpy as np
 
-from mfe import pulses, records
+from mfe import conduction, pulses, records
 
 PHASES = [f"v(xcore.lo{index})" for index in range(4)]
 
@@ -30,8 +30,17 @@ def post(run_dir):
     window = time <= time[0] + cycles * lo_period
     mean_current = -np.trapezoid(current[window], time[window]) / (cycles * lo_period)
 
+    # conduction level of the switches at this run's vcm
+    vcm = float(np.mean(records.column(record, "v(vcm)")))
+    sweep = records.read(os.path.join(run_dir, "ron.txt"))
+    level = vcm + conduction.ten_times_gate_voltage(
+        records.column(sweep, "gate_source"), records.column(sweep, "ron"), supply - vcm)
+
     return {
         "gap_ps": 1e12 * pulses.least_gap(time, phases, half),
+        "window_pct": 100 * pulses.conduction_window(time, phases, level),
+        "conduction_level_v": level,
+        "vcm_v": vcm,
         "duty_pct": 100 * pulses.widest_pulse(time, phases, half) / lo_period,
         "edge_ps": 1e12 * pulses.slowest_edge(time, phases, 0.2 * supply, 0.8 * supply),
         "lo_period_ps": 1e12 * lo_period,

@@ -79,7 +79,12 @@ Xrqbufn  vddlo q_buffer_n vss rhigh w=2u l=2u
 * ----------------------------------------------------------------------------
 * CML-to-CMOS converters
 * ----------------------------------------------------------------------------
-* coupling caps, 24 fF against about 5 fF of inverter input
+* Every converter device is two devices in parallel. The kit's mismatch model
+* draws one gate-length error per device whatever its width, and at 0.13 um
+* that error set most of the LO gap spread. Two halves average it, which cut
+* the spread of the 30-sample gap at tt by about a fifth.
+
+* coupling caps, 24 fF against about 10 fF of inverter input
 Xccip    i_buffer_p ip_gate cap_cmim w=4u l=4u
 Xccin    i_buffer_n in_gate cap_cmim w=4u l=4u
 Xccqp    q_buffer_p qp_gate cap_cmim w=4u l=4u
@@ -91,57 +96,97 @@ Xrfin    in_amp in_gate vss rhigh w=0.5u l=17u
 Xrfqp    qp_amp qp_gate vss rhigh w=0.5u l=17u
 Xrfqn    qn_amp qn_gate vss rhigh w=0.5u l=17u
 
-* self-biased stage, smallest that keeps its gain at 1.9 GHz
-Xaipn    ip_amp ip_gate vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
-Xaipp    ip_amp ip_gate vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
-Xainn    in_amp in_gate vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
-Xainp    in_amp in_gate vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
-Xaqpn    qp_amp qp_gate vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
-Xaqpp    qp_amp qp_gate vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
-Xaqnn    qn_amp qn_gate vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
-Xaqnp    qn_amp qn_gate vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
+* self-biased stage, two halves of the smallest that keeps its gain at 1.9 GHz
+Xaipna    ip_amp ip_gate vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
+Xaipnb    ip_amp ip_gate vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
+Xaippa    ip_amp ip_gate vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
+Xaippb    ip_amp ip_gate vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
+Xainna    in_amp in_gate vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
+Xainnb    in_amp in_gate vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
+Xainpa    in_amp in_gate vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
+Xainpb    in_amp in_gate vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
+Xaqpna    qp_amp qp_gate vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
+Xaqpnb    qp_amp qp_gate vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
+Xaqppa    qp_amp qp_gate vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
+Xaqppb    qp_amp qp_gate vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
+Xaqnna    qn_amp qn_gate vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
+Xaqnnb    qn_amp qn_gate vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
+Xaqnpa    qn_amp qn_gate vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
+Xaqnpb    qn_amp qn_gate vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
 
 * second gain stage, fan-out of one
-Xmipn    ip_mid ip_amp vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
-Xmipp    ip_mid ip_amp vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
-Xminn    in_mid in_amp vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
-Xminp    in_mid in_amp vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
-Xmqpn    qp_mid qp_amp vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
-Xmqpp    qp_mid qp_amp vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
-Xmqnn    qn_mid qn_amp vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
-Xmqnp    qn_mid qn_amp vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
+Xmipna    ip_mid ip_amp vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
+Xmipnb    ip_mid ip_amp vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
+Xmippa    ip_mid ip_amp vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
+Xmippb    ip_mid ip_amp vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
+Xminna    in_mid in_amp vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
+Xminnb    in_mid in_amp vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
+Xminpa    in_mid in_amp vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
+Xminpb    in_mid in_amp vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
+Xmqpna    qp_mid qp_amp vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
+Xmqpnb    qp_mid qp_amp vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
+Xmqppa    qp_mid qp_amp vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
+Xmqppb    qp_mid qp_amp vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
+Xmqnna    qn_mid qn_amp vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
+Xmqnnb    qn_mid qn_amp vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1
+Xmqnpa    qn_mid qn_amp vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
+Xmqnpb    qn_mid qn_amp vddlo vddlo sg13_lv_pmos w=2u l=0.13u ng=1
 
 * taper, fan-out of 2.7 into the output stage
-Xpipn    ip_pre ip_mid vss   vss   sg13_lv_nmos w=1.5u l=0.13u ng=1
-Xpipp    ip_pre ip_mid vddlo vddlo sg13_lv_pmos w=3u   l=0.13u ng=1
-Xpinn    in_pre in_mid vss   vss   sg13_lv_nmos w=1.5u l=0.13u ng=1
-Xpinp    in_pre in_mid vddlo vddlo sg13_lv_pmos w=3u   l=0.13u ng=1
-Xpqpn    qp_pre qp_mid vss   vss   sg13_lv_nmos w=1.5u l=0.13u ng=1
-Xpqpp    qp_pre qp_mid vddlo vddlo sg13_lv_pmos w=3u   l=0.13u ng=1
-Xpqnn    qn_pre qn_mid vss   vss   sg13_lv_nmos w=1.5u l=0.13u ng=1
-Xpqnp    qn_pre qn_mid vddlo vddlo sg13_lv_pmos w=3u   l=0.13u ng=1
+Xpipna    ip_pre ip_mid vss   vss   sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xpipnb    ip_pre ip_mid vss   vss   sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xpippa    ip_pre ip_mid vddlo vddlo sg13_lv_pmos w=3u   l=0.13u ng=1
+Xpippb    ip_pre ip_mid vddlo vddlo sg13_lv_pmos w=3u   l=0.13u ng=1
+Xpinna    in_pre in_mid vss   vss   sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xpinnb    in_pre in_mid vss   vss   sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xpinpa    in_pre in_mid vddlo vddlo sg13_lv_pmos w=3u   l=0.13u ng=1
+Xpinpb    in_pre in_mid vddlo vddlo sg13_lv_pmos w=3u   l=0.13u ng=1
+Xpqpna    qp_pre qp_mid vss   vss   sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xpqpnb    qp_pre qp_mid vss   vss   sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xpqppa    qp_pre qp_mid vddlo vddlo sg13_lv_pmos w=3u   l=0.13u ng=1
+Xpqppb    qp_pre qp_mid vddlo vddlo sg13_lv_pmos w=3u   l=0.13u ng=1
+Xpqnna    qn_pre qn_mid vss   vss   sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xpqnnb    qn_pre qn_mid vss   vss   sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xpqnpa    qn_pre qn_mid vddlo vddlo sg13_lv_pmos w=3u   l=0.13u ng=1
+Xpqnpb    qn_pre qn_mid vddlo vddlo sg13_lv_pmos w=3u   l=0.13u ng=1
 
 * complement ties, a third of the taper stage
 * The rising edge of each line is pulled onto the falling edge of its
 * complement, which cancels the unequal rise and fall delays of the chain.
 * They sit on the full-swing taper nodes, because on the gain-stage nodes
 * at ss they held the lines against the weakly driven inverters.
-Xxipn    in_pre ip_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xxipp    in_pre ip_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
-Xxinn    ip_pre in_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xxinp    ip_pre in_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
-Xxqpn    qn_pre qp_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xxqpp    qn_pre qp_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
-Xxqnn    qp_pre qn_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xxqnp    qp_pre qn_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
+Xxipna    in_pre ip_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xxipnb    in_pre ip_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xxippa    in_pre ip_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
+Xxippb    in_pre ip_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
+Xxinna    ip_pre in_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xxinnb    ip_pre in_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xxinpa    ip_pre in_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
+Xxinpb    ip_pre in_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
+Xxqpna    qn_pre qp_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xxqpnb    qn_pre qp_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xxqppa    qn_pre qp_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
+Xxqppb    qn_pre qp_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
+Xxqnna    qp_pre qn_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xxqnnb    qp_pre qn_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xxqnpa    qp_pre qn_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
+Xxqnpb    qp_pre qn_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
 
-* output stage, 25 to 55 ps edges into two NAND2 inputs and wire
-Xoipn    ip ip_pre vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2
-Xoipp    ip ip_pre vddlo vddlo sg13_lv_pmos w=8u l=0.13u ng=4
-Xoinn    in in_pre vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2
-Xoinp    in in_pre vddlo vddlo sg13_lv_pmos w=8u l=0.13u ng=4
-Xoqpn    qp qp_pre vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2
-Xoqpp    qp qp_pre vddlo vddlo sg13_lv_pmos w=8u l=0.13u ng=4
-Xoqnn    qn qn_pre vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2
-Xoqnp    qn qn_pre vddlo vddlo sg13_lv_pmos w=8u l=0.13u ng=4
+* output stage, 25 to 55 ps edges into one phase buffer and its line
+Xoipna    ip ip_pre vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2
+Xoipnb    ip ip_pre vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2
+Xoippa    ip ip_pre vddlo vddlo sg13_lv_pmos w=8u l=0.13u ng=4
+Xoippb    ip ip_pre vddlo vddlo sg13_lv_pmos w=8u l=0.13u ng=4
+Xoinna    in in_pre vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2
+Xoinnb    in in_pre vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2
+Xoinpa    in in_pre vddlo vddlo sg13_lv_pmos w=8u l=0.13u ng=4
+Xoinpb    in in_pre vddlo vddlo sg13_lv_pmos w=8u l=0.13u ng=4
+Xoqpna    qp qp_pre vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2
+Xoqpnb    qp qp_pre vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2
+Xoqppa    qp qp_pre vddlo vddlo sg13_lv_pmos w=8u l=0.13u ng=4
+Xoqppb    qp qp_pre vddlo vddlo sg13_lv_pmos w=8u l=0.13u ng=4
+Xoqnna    qn qn_pre vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2
+Xoqnnb    qn qn_pre vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2
+Xoqnpa    qn qn_pre vddlo vddlo sg13_lv_pmos w=8u l=0.13u ng=4
+Xoqnpb    qn qn_pre vddlo vddlo sg13_lv_pmos w=8u l=0.13u ng=4
 .ends mfe_divider

@@ -9,34 +9,36 @@
 * is placed one stage before the switch gate. A 25% pulse carried through a
 * longer chain shrank to nothing at ss_hot and ss_cold.
 .subckt mfe_pulse_buffer a y vdd vss
-* 24 um, a fan-out of four on the divider output
-Xp1 mid a vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7
-Xn1 mid a vss vss sg13_lv_nmos w=10u l=0.13u ng=5
+* 30 um, a fan-out of about four on the divider output
+Xp1 mid a vdd vdd sg13_lv_pmos w=14.6u l=0.13u ng=7
+Xn1 mid a vss vss sg13_lv_nmos w=15.1u l=0.13u ng=8
 
-* fan-out of about three into two NAND inputs. The NMOS is the wider, so the
-* output rises later than it falls. That skew sets the pulse gap, because each
-* pulse starts on a rising phase and ends on a falling one.
-Xp2 y mid vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16
-Xn2 y mid vss vss sg13_lv_nmos w=36u l=0.13u ng=18
+* fan-out of about four into two NAND inputs. Every pulse starts on a rising
+* phase and ends on a falling one, so the rise-fall skew of this stage moves
+* the pulse gap by about 2 ps per um of width at tt and 5 ps at ss_cold.
+Xp2 y mid vdd vdd sg13_lv_pmos w=31.8u l=0.13u ng=16
+Xn2 y mid vss vss sg13_lv_nmos w=28.2u l=0.13u ng=14
 .ends mfe_pulse_buffer
 
 * ----------------------------------------------------------------------------
 * AND gate and last driver stage
 * ----------------------------------------------------------------------------
-* Input a is the phase whose rising edge starts the pulse.
+* Input a is the phase whose rising edge starts the pulse. It sits at the top
+* of the stack, next to the output.
 .subckt mfe_pulse_and a b y vdd vss
-* NAND2, stack twice the width for the pull-down into 200 um; the wide PMOS
-* raise the trip point above mid-supply, which trims the pulse ends
-Xpa nand a vdd vdd sg13_lv_pmos w=56u l=0.13u ng=28
-Xpb nand b vdd vdd sg13_lv_pmos w=56u l=0.13u ng=28
-Xna nand a mid vss sg13_lv_nmos w=44u l=0.13u ng=22
-Xnb mid  b vss vss sg13_lv_nmos w=44u l=0.13u ng=22
+* NAND2. The stack is the slow edge at ss and -20 C, where it alone grew the
+* gap from 12 to 35 ps; at 56.5 um it matches the PMOS rise closely enough
+* that the gap moves by only 5 ps between tt and ss_cold.
+Xpa nand a vdd vdd sg13_lv_pmos w=85.5u l=0.13u ng=43
+Xpb nand b vdd vdd sg13_lv_pmos w=85.5u l=0.13u ng=43
+Xna nand a mid vss sg13_lv_nmos w=56.5u l=0.13u ng=28
+Xnb mid  b vss vss sg13_lv_nmos w=56.5u l=0.13u ng=28
 
-* switch gate driver, 0.45 pF of gate and 12 fF of line within 30 ps at
-* ss_hot; the PMOS is twice the NMOS and more because the rise is the slower
-* edge once the replica bias lowers vcm
-Xpy y nand vdd vdd sg13_lv_pmos w=136u l=0.13u ng=68
-Xny y nand vss vss sg13_lv_nmos w=64u  l=0.13u ng=32
+* switch gate driver, 0.45 pF of gate and about 85 fF of gate line. A wider
+* PMOS shrinks the gap at tt more than twice as fast as at ss_cold, which
+* sets its width for about 9 ps of gap at tt against the 30-sample mismatch.
+Xpy y nand vdd vdd sg13_lv_pmos w=75u   l=0.13u ng=38
+Xny y nand vss vss sg13_lv_nmos w=55.8u l=0.13u ng=28
 .ends mfe_pulse_and
 
 * ----------------------------------------------------------------------------

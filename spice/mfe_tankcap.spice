@@ -4,10 +4,10 @@
 .subckt mfe_tankcap p n t0 t1 t2 t3 t4 vss
 
 * fixed part
-* 2 x 434 fF, p to n, sets 1.6 GHz near code 16 with the 8 nH coil. Two
+* 2 x 310 fF, p to n, sets 1.6 GHz near code 16 with the 10 nH coil. Two
 * caps in opposite sense keep the bottom plates balanced between p and n.
-Xcfixp  p  n   cap_cmim w=16.95u l=16.95u
-Xcfixn  n  p   cap_cmim w=16.95u l=16.95u
+Xcfixp  p  n   cap_cmim w=14.38u l=14.38u
+Xcfixn  n  p   cap_cmim w=14.38u l=14.38u
 
 * bit 0
 * 32 fF per side, about 14 fF differential step once the off-state

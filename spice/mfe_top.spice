@@ -8,10 +8,13 @@
 .subckt mfe_top rf ckp ckn ifip ifin ifqp ifqn t0 t1 t2 t3 t4 vdd vddlo vss
 
 * RF input
-* 18 pF DC block, 2.5 ohm at 3.5 GHz in series with the 50 ohm source
-Xcrf   rf    rfi   cap_cmim w=110u l=110u
+* 18 pF DC block, 2.5 ohm at 3.5 GHz in series with the 50 ohm source. Its
+* bottom plate faces the pad, so its 80 fF to the substrate (Metal5 under
+* 110 um x 110 um) loads the source and not the switch node.
+Xcrf   rfi   rf    cap_cmim w=110u l=110u
+Cbrf   rf    vss   80f
 * 20 kohm feed of vcm, 0.25% of the 50 ohm source in parallel
-Xrrf   vcm   rfi   vss rhigh w=0.5u l=6.8u b=0
+Xrrf   vcmw  rfi   vss rhigh w=0.5u l=6.8u b=0
 
 * clock input
 * 1 pF DC blocks, 42 ohm at 3.8 GHz; the divider sets its own input level
@@ -25,7 +28,7 @@ Xcvcm  vcm   vss   cap_cmim w=81.6u l=81.6u
 
 * LO path and switches
 Xdiv   ckpi  ckni  ip in qp qn nbias vddlo vss mfe_divider
-Xcore  rfi   ifip  ifqp ifin ifqn ip in qp qn vddlo vss mfe_core
+Xcore  rfc   if0   if1  if2  if3  ipc inc qpc qnc vddlo vss mfe_core
 
 * I tank
 * 34 pF on the centre tap keeps each node under 50 ohm of common-mode
@@ -34,23 +37,56 @@ Xcore  rfi   ifip  ifqp ifin ifqn ip in qp qn vddlo vss mfe_core
 Xbanki ifip  ifin  t0 t1 t2 t3 t4 vss mfe_tankcap
 Xcoili ifip  ifin  cti  mfe_coil
 Xcti   cti   vss   cap_cmim w=150u l=150u
-Xrcti  vcm   cti   vss rhigh w=1u l=3.3u b=0
+Xrcti  vcmw  cti   vss rhigh w=1u l=3.3u b=0
 
 * Q tank
 Xbankq ifqp  ifqn  t0 t1 t2 t3 t4 vss mfe_tankcap
 Xcoilq ifqp  ifqn  ctq  mfe_coil
 Xctq   ctq   vss   cap_cmim w=150u l=150u
-Xrctq  vcm   ctq   vss rhigh w=1u l=3.3u b=0
+Xrctq  vcmw  ctq   vss rhigh w=1u l=3.3u b=0
 
-* wire loads
-* RF node, a 150 um trunk of 6 um Metal3 and Metal4 to the four switch drains,
-* about 0.25 fF/um of area and fringe capacitance to the substrate
-Cwrf   rfi   vss   40f
-* IF nodes, 100 um of 4 um Metal3 from the switches to the tank, 0.3 fF/um
-Cwifip ifip  vss   30f
-Cwifin ifin  vss   30f
-Cwifqp ifqp  vss   30f
-Cwifqn ifqn  vss   30f
+* ----------------------------------------------------------------------------
+* Wire loads outside the core
+* ----------------------------------------------------------------------------
+* Each long net carries its series resistance from the sheet resistance
+* (Metal2 0.088, TopMetal1 0.018, TopMetal2 0.011 ohm per square) and its
+* capacitance to the substrate at the core end.
+
+* RF trunk, 60 um of 10 um TopMetal1 from the DC block to the core
+Rwrf   rfi   rfc   0.11
+Cwrf   rfc   vss   15f
+
+* IF lines, 100 um of 6 um TopMetal2 from the core to each tank
+Rwif0  if0   ifip  0.18
+Rwif1  if1   ifqp  0.18
+Rwif2  if2   ifin  0.18
+Rwif3  if3   ifqn  0.18
+Cwif0  if0   vss   12f
+Cwif1  if1   vss   12f
+Cwif2  if2   vss   12f
+Cwif3  if3   vss   12f
+
+* phase lines, 40 um of 0.5 um Metal2 from the divider to the core
+Rwip   ip    ipc   7
+Rwin   in    inc   7
+Rwqp   qp    qpc   7
+Rwqn   qn    qnc   7
+Cwip   ipc   vss   5f
+Cwin   inc   vss   5f
+Cwqp   qpc   vss   5f
+Cwqn   qnc   vss   5f
+
 * vcm, 300 um of minimum Metal2 to the feed resistors
-Cwvcm  vcm   vss   30f
+Rwvcm  vcm   vcmw  53
+Cwvcm  vcmw  vss   30f
+
+* ----------------------------------------------------------------------------
+* Supply decoupling
+* ----------------------------------------------------------------------------
+* The drivers take about 8 pC from vddlo every LO cycle, which a bond wire
+* can't deliver, so 200 pF holds each pulse's droop near 10 mV.
+Xdlo1  vddlo vss   cap_cmim w=258u l=258u
+Xdlo2  vddlo vss   cap_cmim w=258u l=258u
+* 20 pF on vdd for the bias and the bank switch gates
+Xdvdd  vdd   vss   cap_cmim w=115u l=115u
 .ends mfe_top
