@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff gds extract plots-layout lopath startup tank clean
+.PHONY: sim test unit signoff gds extract plots-layout crossings lopath startup tank clean
 
 # frontend bench at the typical corner
 sim:
@@ -32,6 +32,21 @@ extract: gds
 
 plots-layout: gds
 	$(KLAYOUT) -r layout/plot_core.py
+
+# each block's shortest bench once at the crossings outside the sign-off
+# corners; every figure goes to build/crossings/summary.txt, failures too
+CROSSINGS        := ss_cold_high ff_hot_low ss_passives_bcs ff_passives_wcs
+CROSSING_BENCHES := switch tank divider pulse core lopath startup
+
+crossings: extract
+	@mkdir -p build/crossings; rm -f build/crossings/summary.txt
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner-$$bench > build/crossings/$$corner-$$bench.log 2>&1 \
+	    || echo "$$bench $$corner: FAILED, see build/crossings/$$corner-$$bench.log" >> build/crossings/summary.txt; \
+	  head -1 build/crossings/$$corner-$$bench.log >> build/crossings/summary.txt; \
+	done; done
+	@cat build/crossings/summary.txt
 
 lopath startup tank:
 	$(SIGNOFF) sim signoff/mixer.toml $@ --corner tt --samples 0

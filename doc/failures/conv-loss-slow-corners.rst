@@ -64,3 +64,65 @@ at tt must stay near 10 ps to keep every sample above zero. The first design
 is kept, and conv_loss stays open at ss_hot and ss_cold. The fix needs a gap
 that tracks the corners less, faster edges at 1.08 V, or R_sw held nearer
 7 ohm at the slow corners, and is left to the corner work.
+
+Second attempt: a flat gap
+--------------------------
+The gap at vdd/2 came mostly from the NAND2 stack, whose falling edge slowed by half at
+ss_cold while the PMOS rise hardly moved. Every driver width was then perturbed by 25% at
+tt, ss_cold and ff_cold, and the widths were solved for a gap that does not track the
+corners. Together with a 10 nH coil, vcm about 30 mV lower (replica 0.95 um) and the wiring
+resistance of the IP, the lopath testbench on the schematic gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gap (ps)
+     - conduction window (%)
+     - conv_loss (dB)
+   * - tt
+     - 1.2
+     - 22.9
+     - 9.20
+   * - ss_cold
+     - 7.1
+     - 20.8
+     - 9.96
+   * - ff_cold
+     - 2.4
+     - 23.0
+     - not run
+
+The gap no longer tracks the corners, but 12 mismatch samples at tt fell to -7.8 ps, with a
+spread of 2.5 to 4.2 ps per pair of phases. Splitting the converter devices in two (see the
+note "LO gap mismatch") cut that spread by about a fifth, and the drivers were then set
+for 9 ps at tt. On the extracted core this gives the figures of the third attempt's first
+row, 10.27 dB at ss_cold with a window of 19.2%.
+
+Third attempt: a 12 nH coil
+---------------------------
+The same extracted core with a 12 nH coil (fixed bank part 2 x 228 fF) gave 10.15 dB at
+ss_cold and S11 of -10.85 dB, 0.12 dB better than 10 nH, but the coil breaks the
+common-mode bound at 7.3 GHz (note "Coil of 12 nH breaks the common-mode bound"), so the
+10 nH coil is kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit at ss_cold
+     - conduction window (%)
+     - conv_loss (dB)
+     - s11 (dB)
+   * - extracted core, 10 nH
+     - 19.2
+     - 10.27
+     - -10.54
+   * - extracted core, 12 nH
+     - 19.2
+     - 10.15
+     - -10.85
+
+Each figure comes from signoff sim signoff/mixer.toml frontend or lopath at ss_cold, with
+the core extracted from its layout and its fingers merged. conv_loss stays open at ss_hot and
+ss_cold after these three attempts. Closing it needs about 1.5% more conduction window at
+ss_cold, which the driver power at tt (24 mW) and the gap spread under mismatch do not leave.
