@@ -38,6 +38,8 @@ Xmnr   nrep  nrep  vss  vss sg13_lv_nmos w=16u l=0.5u ng=8
 * Gate at vddlo, source at vcm and bulk at vss, as each switch sees them, so
 * vcm sits one replica Vgs below the pulse high level and the switch
 * overdrive holds R_sw near 7 ohm over process, supply and temperature.
-Xmrep  vdd   vddlo vcm  vss sg13_lv_nmos w=0.95u l=0.13u ng=1
+* 1.02 um centres R_sw between the crossings of the passives, 5.55 ohm
+* at ss with bcs resistors and 8.85 ohm at ff with wcs resistors
+Xmrep  vdd   vddlo vcm  vss sg13_lv_nmos w=1.02u l=0.13u ng=1
 Xmsink vcm   nrep  vss  vss sg13_lv_nmos w=16u l=0.5u ng=8
 .ends mfe_bias
