@@ -33,11 +33,16 @@ TIE_EVERY    = 3       # device rows between tie rows
 UNIT_GAP     = 2.0     # between switch units
 CHAIN_GAP    = 4.0     # between driver chains
 ROW_GAP      = 0.8     # between device rows, outside their bars
-TRUNK_HEIGHT = 8.0     # RF trunk, Metal2 and Metal3
+TRUNK_HEIGHT = 2.0     # RF trunk, TopMetal1 and TopMetal2
 IF_HEIGHT    = 4.0     # IF buses, Metal5 and TopMetal1
 IF_GAP       = 2.0
+IF_CLEAR     = 6.0     # source bars to the first IF bus
+IF_LANDING   = 0.6     # IF vias at the foot of each source bar
+SOURCE_DEPTH = 3.0     # switch source bar, IF
+DRAIN_CLEAR  = 0.8     # switch drain stripe to the gate bar, rf
 LO_WIDTH     = 2.0     # gate lines, Metal4
 LO_GAP       = 3.0
+LO_CLEAR     = 5.0     # switch tie to the first gate line
 LO_ORDER     = [0, 2, 1, 3]   # gate line on each track, upwards
 RING_WIDTH   = 1.0     # buffer outputs between chains, Metal4
 RING_GAP     = 1.0
@@ -57,12 +62,16 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS   = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-VIA_SIZE    = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
-VIA_SPACE   = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1": 0.42}
-VIA_ENCLOSE = {"Via1": 0.06, "Via2": 0.06, "Via3": 0.06, "Via4": 0.06, "TopVia1": 0.42}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIAS   = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+VIA_SIZE    = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42,
+               "TopVia2": 0.90}
+VIA_SPACE   = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1": 0.42,
+               "TopVia2": 1.06}
+VIA_ENCLOSE = {"Via1": 0.06, "Via2": 0.06, "Via3": 0.06, "Via4": 0.06, "TopVia1": 0.42,
+               "TopVia2": 0.50}
 
 CONT      = 0.16
 CONT_GATE = 0.11       # contact to gate, inside the kit's PCell
@@ -125,7 +134,7 @@ def finger_pitch(length):
     return CONT + 2 * CONT_GATE + length
 
 
-def mos_row(cell, kind, finger, length, fingers, x0, y0, source_depth=0.4):
+def mos_row(cell, kind, finger, length, fingers, x0, y0, source_depth=0.4, drain_clear=0.15):
     """Place a PCell with its gate bar above and its source bar below.
 
     Returns the bars: gate and source on Metal1, drain on Metal2, as
@@ -156,7 +165,7 @@ def mos_row(cell, kind, finger, length, fingers, x0, y0, source_depth=0.4):
     box(cell, "Metal1", left, source[0], right, source[1])
 
     # drain strips up to the drain stripe
-    drain = (y0 + 0.15, top_y - 0.15)
+    drain = (y0 + 0.15, top_y - drain_clear)
     for x in strips[1::2]:
         centre = x + CONT / 2
         box(cell, "Metal1", centre - 0.105, drain[0] + 0.05, centre + 0.105, drain[1] - 0.05)
@@ -270,7 +279,7 @@ for net, (x1, x2) in columns.items():
     box(chain, "Metal3", x1, low, x2, high)
 
 # ----------------------------------------------------------------------------
-# switch unit: one share of a switch, gate up, rf down, IF on Metal2 to Metal4
+# switch unit: one share of a switch, gate up, IF down, rf up to TopMetal1
 # ----------------------------------------------------------------------------
 SWITCH_KIND, SWITCH_W, SWITCH_L, SWITCH_NG = DEVICES["Xsw"]
 units_per_switch = SWITCH_UNITS.count(0)
@@ -280,10 +289,19 @@ if unit_fingers * units_per_switch != SWITCH_NG:
 unit_finger = snap(SWITCH_W / SWITCH_NG)
 
 unit = mos_row(unit_cell, SWITCH_KIND, unit_finger, SWITCH_L, unit_fingers, 0.0, 0.0,
-               source_depth=1.2)
+               source_depth=SOURCE_DEPTH, drain_clear=DRAIN_CLEAR)
 unit_left, unit_right = unit["x"]
-stack(unit_cell, unit_left, unit["source"][0], unit_right, unit["source"][1], "Metal1", "Metal3")
-stack(unit_cell, unit_left, unit["drain"][0], unit_right, unit["drain"][1], "Metal2", "Metal4")
+
+# The drain stripe stops short of the gate bar and the IF vias sit at the foot
+# of the source bar. Both keep the rf metal away from the lo and IF metal.
+if_landing = (unit["source"][0], unit["source"][0] + IF_LANDING)
+stack(unit_cell, unit_left, if_landing[0], unit_right, if_landing[1], "Metal1", "Metal4")
+drain = unit["drain"]
+trunk_centre = (drain[0] + drain[1]) / 2
+trunk = (trunk_centre - TRUNK_HEIGHT / 2, trunk_centre + TRUNK_HEIGHT / 2)
+stack(unit_cell, unit_left, drain[0], unit_right, drain[1], "Metal2", "Metal5")
+via_array(unit_cell, "TopVia1", unit_left, drain[0], unit_right, drain[1])
+box(unit_cell, "TopMetal1", unit_left, trunk[0], unit_right, trunk[1])
 
 # The gate vias sit inside the Metal1 bar, because a wider landing would come
 # within 0.18 um of the drain strips.
@@ -314,7 +332,7 @@ row_left, row_right = -row_span / 2, row_span / 2
 # substrate tie over the switch gates
 switch_tap_y = unit["top"] + ROW_GAP
 
-lo_base = switch_tap_y + 1.0 + 1.5
+lo_base = switch_tap_y + 1.0 + LO_CLEAR
 lo_track = [lo_base + LO_ORDER.index(k) * (LO_WIDTH + LO_GAP) for k in range(4)]
 chain_y = max(lo_track) + LO_WIDTH + 2.0
 
@@ -406,12 +424,15 @@ for x1, x2 in ((rail_left, rail_left + 2.0), (rail_right - 2.0, rail_right)):
 # ----------------------------------------------------------------------------
 # RF trunk and IF lines
 # ----------------------------------------------------------------------------
-trunk = (unit["source"][1] - TRUNK_HEIGHT, unit["source"][1])
-for metal in ("Metal2", "Metal3"):
+# The trunk runs on TopMetal1 and TopMetal2 over the drain stripes and the IF
+# buses lie below the source bars, so no IF metal crosses or runs beside the
+# trunk. The first bus and the first gate line are kept clear of the trunk to
+# load all four phases alike.
+for metal in ("TopMetal1", "TopMetal2"):
     box(top, metal, row_left, trunk[0], row_right, trunk[1])
-via_array(top, "Via2", row_left, trunk[0], row_right, unit["source"][0])
+via_array(top, "TopVia2", row_left, trunk[0], row_right, trunk[1])
 
-if_top = trunk[0] - IF_GAP
+if_top = unit["source"][0] - IF_CLEAR
 if_bus = [(if_top - (k + 1) * IF_HEIGHT - k * IF_GAP, if_top - k * IF_HEIGHT - k * IF_GAP)
           for k in range(4)]
 for k in range(4):
@@ -425,14 +446,14 @@ for k in range(4):
     via_array(top, "TopVia1", x1, y1, x2, y2)
     for p in positions:
         left, right = unit_x[p] + unit_left, unit_x[p] + unit_right
-        box(top, "Metal4", left, y1, right, unit["drain"][1])
+        box(top, "Metal4", left, y1, right, if_landing[1])
         stack(top, left, y1, right, y2, "Metal4", "Metal5")
     label(top, "TopMetal1", f"if{k}", 0.0, (y1 + y2) / 2)
 
 # ----------------------------------------------------------------------------
 # ports
 # ----------------------------------------------------------------------------
-label(top, "Metal3", "rf", 0.0, (trunk[0] + trunk[1]) / 2)
+label(top, "TopMetal2", "rf", 0.0, (trunk[0] + trunk[1]) / 2)
 label(top, "Metal5", "vss", 0.0, (vss_rail[0] + vss_rail[1]) / 2)
 label(top, "Metal5", "vddlo", 0.0, (vdd_rail[0] + vdd_rail[1]) / 2)
 for k, phase in enumerate(PHASES):

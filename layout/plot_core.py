@@ -21,6 +21,7 @@ SHOWN = {
     (50, 0):  (0x14a3a3, 9),   # Metal4
     (67, 0):  (0xb5a000, 13),  # Metal5
     (126, 0): (0x7a4b2a, 13),  # TopMetal1
+    (134, 0): (0xb8860b, 14),  # TopMetal2
 }
 
 view = pya.LayoutView()
