@@ -108,3 +108,127 @@ for the frontend tones, S11 from the transient, the gap criterion at vdd/2,
 the noise estimate of loss plus 0.8 dB at 85 C, the blocker headroom, the cost
 of a wrong trim code, the divider start state and the cost of the 30-sample
 mismatch run.
+
+2. Review of the first circuit
+==============================
+
+The first circuit on transistors was read as a design review, with its netlists,
+testbenches, measurements and waveforms at tt and ss_cold. Its figures were recomputed from
+the raw records, an ideal-switch time-domain model of the same coil and filter gave the loss
+floor, and one recorded LO cycle of each corner was replayed into the transistor switches.
+The table below gives each finding with the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 24 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - At ss_cold each switch conducted for 14.6% of the LO period against 20.5% at tt,
+       because the half-swing gap grew from 12 to 35 ps with the gate delays and the
+       30 ps edges ate the window above half swing.
+     - blocks conv_loss at ss_hot and ss_cold, and nf_85c
+     - Drivers sized for a gap that no longer tracks the corners (8 to 14 ps on the
+       extracted core), a 10 nH coil, vcm about 20 mV lower, converters split against
+       mismatch
+     - lopath prints window_pct at every corner as the project's row lo_window (present,
+       open at ss_cold); conv_loss at every corner (present, open at ss_hot and ss_cold);
+       note "Conversion loss at the slow corners" with three recorded attempts
+   * - F2
+     - The gap measurement skipped a phase that did not run, so a phase held at vddlo or
+       collapsed below vdd/2 read 10 ps and passed both gap rows.
+     - a broken LO passes lo_gap and lo_gap_mismatch
+     - The gap fails unless all four phases run, and a phase held high counts as an overlap
+     - tests/test_pulses.py, records with one phase stuck low and one stuck high, each of
+       which must fail (present)
+   * - F3
+     - The long nets outside the core were capacitors only. Metal3 IF lines and the RF
+       trunk put 2.7 ohm in series with a 7 ohm switch and cost 0.35 dB at tt.
+     - blocks conv_loss at tt
+     - Series resistance on every long net of mfe_top from the kit's sheet resistances, IF
+       lines on TopMetal2 (0.18 ohm), the DC block's bottom plate (80 fF) on the pad side,
+       the core's own wiring resistance estimated by hand (0.03 to 0.30 ohm per path)
+     - frontend at every corner with the resistive wire loads (present); note "Simulation
+       cost of the extracted core", section 3
+   * - F4
+     - The filter still rang when the 60 ns window opened, by 0.05 dB at tt and 0.09 dB at
+       ss_cold, and the blocker reference used a 10 ns window against 100 ns levels.
+     - corrupts conv_loss, s11 and the blocker rows by up to 0.1 dB
+     - Every window starts at 100 ns, where the figures stay within 0.02 dB of their
+       settled values, and the blocker reference uses the window of its levels
+     - one long run at tt and one at ss_cold in the failure note on settling (present);
+       tests/test_blocker.py, a reference over the level window (present)
+   * - F5
+     - vddlo had no on-chip decoupling and every testbench fed it from an ideal source, so
+       the gate high level in silicon would droop.
+     - optimistic conv_loss at every corner
+     - 200 pF of cap_cmim on vddlo and 20 pF on vdd in mfe_top; the frontend testbench
+       feeds vddlo through 1 nH and 0.2 ohm
+     - frontend prints vddlo_ripple_mv at every corner (present, 0.5 to 1.3 mV);
+       tests/test_supply.py (present)
+
+The lesser points were handled as follows. The trim search fails the run on an end code or
+on a zero-phase frequency more than half a step from the target, and its replica takes vcm
+from mfe_bias. The divider testbench is loaded by one phase buffer per output. The RF DC
+block's bottom plate is in the RF-node estimate. The lopath and startup testbenches still
+hold vcm with an ideal 10 pF and return the switch terminals through 50 ohm, because they
+judge the LO path alone, while the frontend simulates the whole IP.
+
+3. Review of the revised plan
+=============================
+
+The section of the plan on the first circuit was then reviewed by hand, with only the
+specification and the plan. The table below gives each finding with its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 24 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R7
+     - A gap that does not track the corners, less mismatch and faster edges were offered
+       as alternatives, but none of them alone reaches a 20% window at ss_cold.
+     - blocks conv_loss at the slow corners
+     - Both were done together: the gap moves by 5 ps between tt and ss_cold instead of
+       23 ps, and the converters were split against mismatch. The edges are 27.5 ps at
+       ss_cold on the extracted core, not the 11 ps of edge loss that the plan aimed at.
+     - lopath window_pct and gap_ps at every corner (present); lo_gap_mismatch at tt and
+       the project's row lo_gap_mismatch_ff at ff_cold (present)
+   * - R8
+     - Between the two measured points the loss moves 0.35 dB per percent of window, so a
+       20% window leaves ss_cold at 10.0 to 10.15 dB before extraction.
+     - blocks conv_loss and nf_85c on the extracted core
+     - The window row is set at 20.5%, the least that the loss row needs at ss_cold from
+       the runs in the note "Conversion loss at the slow corners"; a 12 nH coil was tried
+       and rejected
+     - conv_loss at every corner on the extracted core (present, open at ss_hot and
+       ss_cold); nf_85c (planned with the model)
+   * - R9
+     - A 16 nH coil breaks the common-mode bounds once the IF-node capacitance is counted.
+     - costs conv_loss and S11
+     - A 10 nH coil. 12 nH already gave 69 ohm at 7.3 GHz with the IF-node load.
+     - tank testbench with one off switch and the bank on each node (present); note "Coil
+       of 12 nH breaks the common-mode bound"
+   * - R10
+     - Narrowing the switch to buy LO power breaks the R_sw window, and the gate power is
+       4.9 mW.
+     - blocks lo_power or the R_sw window
+     - Switch width kept at 175 um; the drivers stay within lo_power at tt
+     - lo_power at tt (present); r_sw_window at every corner (present)
+   * - R11
+     - A 200 ns window with a matching reference makes the 65 MHz search cost about
+       26 CPU minutes, and a settled start shown at tt alone does not cover ss_cold.
+     - breaks the CI time budget; an unsettled slow corner
+     - The 65 MHz search takes a 100 ns record with a four-term Blackman-Harris window, and
+       every search runs at most four levels and the reference
+     - tests/test_blocker.py, a windowed two-tone record with a known desensitization in
+       both blocker phases (present); long runs at tt and ss_cold (present); the cost of
+       each testbench in the README
