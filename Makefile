@@ -39,14 +39,14 @@ CROSSINGS        := ss_cold_high ff_hot_low ss_passives_bcs ff_passives_wcs
 CROSSING_BENCHES := switch tank divider pulse core lopath startup
 
 crossings: extract
-	@mkdir -p build/crossings; rm -f build/crossings/summary.txt
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	@mkdir -p build/crossings; rm -f build/crossings/*.txt
+	@for corner in $(CROSSINGS); do ( for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner-$$bench > build/crossings/$$corner-$$bench.log 2>&1 \
-	    || echo "$$bench $$corner: FAILED, see build/crossings/$$corner-$$bench.log" >> build/crossings/summary.txt; \
-	  head -1 build/crossings/$$corner-$$bench.log >> build/crossings/summary.txt; \
-	done; done
-	@cat build/crossings/summary.txt
+	    || echo "$$bench $$corner: FAILED, see build/crossings/$$corner-$$bench.log" >> build/crossings/$$corner.txt; \
+	  head -1 build/crossings/$$corner-$$bench.log >> build/crossings/$$corner.txt; \
+	done ) & done; wait
+	@cat $(CROSSINGS:%=build/crossings/%.txt) | tee build/crossings/summary.txt
 
 lopath startup tank:
 	$(SIGNOFF) sim signoff/mixer.toml $@ --corner tt --samples 0

@@ -14,7 +14,7 @@ The IP is built from the blocks shown below. Paths 0 and 2 form the differential
 paths 1 and 3 the Q port.
 
 ```
-           vcm ──rhigh──┐                      ┌── coil I (8 nH, Q 13, k 0.8) ── centre tap ──rhigh── vcm, 34 pF
+           vcm ──rhigh──┐                      ┌── coil I (10 nH, Q 13, k 0.8) ── centre tap ──rhigh── vcm, 34 pF
 rf ─┤├─────────────────●── sw0 ── ifip ──●─────┤   cap bank I, p to n, t0..t4            ├── filter I ── 200 ohm
   18 pF                ├── sw2 ── ifin ──●─────┘
                        ├── sw1 ── ifqp ──●───── tank Q, same as I ─────────────────────── filter Q ── 200 ohm
@@ -34,8 +34,8 @@ The cells are listed in the table below. Each is one hand-written SPICE file in 
 | mfe_bias | Vgs-over-R reference, CML tail bias and switch-replica common mode |
 | mfe_tankcap | cap_cmim bank of one IF port, 5-bit binary plus fixed part, p to n |
 | mfe_coil | lumped model of the centre-tapped coil, the one non-kit element |
-| mfe_core | parent of mfe_switch and mfe_pulse with the gate-line wire loads |
-| mfe_top | the whole IP with DC blocks, vcm feeds, decaps and wire loads |
+| mfe_core | parent of mfe_switch and mfe_pulse, drawn by `layout/core.py` and simulated from its extraction |
+| mfe_top | the whole IP with DC blocks, vcm feeds, supply decoupling and resistive wire loads |
 
 The IP ports are listed below.
 
