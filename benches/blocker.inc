@@ -1,7 +1,8 @@
 * ============================================================================
 * blocker.inc  two-tone desensitization search, shared by the blocker decks
 * ============================================================================
-* The including deck sets fblk and the control variable window_end.
+* The including deck sets fblk and the control variables window_length and
+* window_taper (0 for a coherent window, 1 for Blackman-Harris).
 .include benches/ip.inc
 
 * RF source, 50 ohm: tone at -30 dBm and blocker in series
@@ -23,16 +24,27 @@ set wr_singlescale
 set wr_vecnames
 save v(ifip) v(ifin)
 
-* blocker-free reference, 10 ns window
+* window
+* It opens once the filter has settled to 0.02 dB, and the reference takes
+* the same window as every level, so that what is left of the settling
+* cancels. A weight of average 1 over the window keeps the amplitude scale.
+set window_start = 100e-9
+let window_stop = $window_start + $window_length
+let record_start = $window_start - 1e-9
+set window_end = $&window_stop
+
+* blocker-free reference
 alterparam pblk_dbm = -200
 reset
-tran 2p 70n 59n 4p
+tran 2p $window_end $&record_start 4p
 wrdata ref.txt v(ifip) v(ifin)
 let vif = v(ifip) - v(ifin)
-let vcos = vif*cos(2*pi*1.6e9*time)
-let vsin = vif*sin(2*pi*1.6e9*time)
-meas tran refcos avg vcos from=60n to=70n
-meas tran refsin avg vsin from=60n to=70n
+let angle = 2*pi*(time - $window_start)/$window_length
+let weight = 1 + $window_taper*((0.35875 - 0.48829*cos(angle) + 0.14128*cos(2*angle) - 0.01168*cos(3*angle))/0.35875 - 1)
+let vcos = vif*weight*cos(2*pi*1.6e9*time)
+let vsin = vif*weight*sin(2*pi*1.6e9*time)
+meas tran refcos avg vcos from=$window_start to=$window_end
+meas tran refsin avg vsin from=$window_start to=$window_end
 let reference = 2*sqrt(refcos^2 + refsin^2)
 set reference = $&reference
 
@@ -40,7 +52,7 @@ set reference = $&reference
 * within 1 dB and downwards otherwise. From the second level on, the next
 * level is extrapolated from the last two, with the desensitization in dB taken
 * as a power law of the blocker power, and kept between 2 and 10 dB away. Once
-* the 1 dB point is bracketed the search stops, so it takes at most five
+* the 1 dB point is bracketed the search stops, and it takes at most four
 * levels. No level is run above +10 dBm or below -40 dBm, where the post
 * script reports the last level as a bound. It takes every figure from the
 * records.
@@ -49,19 +61,21 @@ set step = 10
 set count = 0
 set previous_level = 0
 set previous_desense = 0
-while $count < 5
+while $count < 4
   alterparam pblk_dbm = $level
   reset
-  tran 2p $window_end 59n 4p
+  tran 2p $window_end $&record_start 4p
   let level_dbm = 0*time + $level
   let count = $count + 1
   set count = $&count
   wrdata blk{$count}.txt v(ifip) v(ifin) level_dbm
   let vif = v(ifip) - v(ifin)
-  let vcos = vif*cos(2*pi*1.6e9*time)
-  let vsin = vif*sin(2*pi*1.6e9*time)
-  meas tran levcos avg vcos from=60n to=$window_end
-  meas tran levsin avg vsin from=60n to=$window_end
+  let angle = 2*pi*(time - $window_start)/$window_length
+  let weight = 1 + $window_taper*((0.35875 - 0.48829*cos(angle) + 0.14128*cos(2*angle) - 0.01168*cos(3*angle))/0.35875 - 1)
+  let vcos = vif*weight*cos(2*pi*1.6e9*time)
+  let vsin = vif*weight*sin(2*pi*1.6e9*time)
+  meas tran levcos avg vcos from=$window_start to=$window_end
+  meas tran levsin avg vsin from=$window_start to=$window_end
   let desense = 20*log10($reference/(2*sqrt(levcos^2 + levsin^2)))
   echo "level $level dBm: desense $&desense dB"
 

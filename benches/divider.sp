@@ -1,6 +1,6 @@
 * divider duty, quadrature and supply current at 3.8 GHz
 * ============================================================================
-* divider.sp  LO divider testbench with NAND2-sized loads
+* divider.sp  LO divider testbench with phase buffer loads
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -27,31 +27,21 @@ xdivider ckp ckn ip in qp qn nbias vddlo 0 mfe_divider
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-* Each phase drives two NAND2 inputs of the pulse block (4 um NMOS, 3 um
-* PMOS each), modelled as two inverters of the same gate area on their own
-* supply so that i(vddlo) holds the divider alone.
-xlipn1 lip1 ip 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xlipp1 lip1 ip vload vload sg13_lv_pmos w=3u l=0.13u ng=1
-xlipn2 lip2 ip 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xlipp2 lip2 ip vload vload sg13_lv_pmos w=3u l=0.13u ng=1
-xlinn1 lin1 in 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xlinp1 lin1 in vload vload sg13_lv_pmos w=3u l=0.13u ng=1
-xlinn2 lin2 in 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xlinp2 lin2 in vload vload sg13_lv_pmos w=3u l=0.13u ng=1
-xlqpn1 lqp1 qp 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xlqpp1 lqp1 qp vload vload sg13_lv_pmos w=3u l=0.13u ng=1
-xlqpn2 lqp2 qp 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xlqpp2 lqp2 qp vload vload sg13_lv_pmos w=3u l=0.13u ng=1
-xlqnn1 lqn1 qn 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xlqnp1 lqn1 qn vload vload sg13_lv_pmos w=3u l=0.13u ng=1
-xlqnn2 lqn2 qn 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xlqnp2 lqn2 qn vload vload sg13_lv_pmos w=3u l=0.13u ng=1
+* Each phase drives one phase buffer of the pulse block through its phase
+* line, as in the IP. The whole pulse block is placed so that the buffers
+* come from the cell itself, on their own supply so that i(vddlo) holds the
+* divider alone.
+xpulse ipc inc qpc qnc lo0 lo1 lo2 lo3 vload 0 mfe_pulse
 
-* wire
-cwip   ip  0 5f
-cwin   in  0 5f
-cwqp   qp  0 5f
-cwqn   qn  0 5f
+* phase lines
+rwip   ip  ipc 7
+rwin   in  inc 7
+rwqp   qp  qpc 7
+rwqn   qn  qnc 7
+cwip   ipc 0 5f
+cwin   inc 0 5f
+cwqp   qpc 0 5f
+cwqn   qnc 0 5f
 
 .control
 set num_threads=1

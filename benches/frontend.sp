@@ -16,8 +16,8 @@ rlq    oqp    oqn   200
 set wr_singlescale
 set wr_vecnames
 save v(rfsrc) v(rf) i(vrfin) v(oip) v(oin) v(oqp) v(oqn) v(vddlo) i(vddlo)
-* 60 ns of filter settling, then a 10 ns window of whole cycles
-tran 1p 70n 59n 2p
+* 100 ns of settling to 0.02 dB, then a 10 ns window of whole cycles
+tran 1p 110n 99n 2p
 wrdata rec.txt v(rfsrc) v(rf) i(vrfin) v(oip) v(oin) v(oqp) v(oqn) v(vddlo) i(vddlo)
 .endc
 .end

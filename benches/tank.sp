@@ -6,39 +6,44 @@
 * ----------------------------------------------------------------------------
 * One IF tank, built as in the top level
 * ----------------------------------------------------------------------------
-.subckt tank_port p n t0 t1 t2 t3 t4 vss
+.subckt tank_port p n t0 t1 t2 t3 t4 sup vss
 
 * bank and coil
 Xcap   p    n    t0 t1 t2 t3 t4 vss mfe_tankcap
 Xcoil  p    n    ct mfe_coil
 
-* centre tap
-* 4 x 8.4 pF holds the per-node CM impedance at 0.3 GHz near 30 ohm. The
+* common mode and centre tap
+* vcm comes from the replica bias with its 10 pF, as in the top level. The
 * rhigh feed (about 5 kohm) isolates vcm from the tap and carries no DC.
-Xdec1  ct   vss  cap_cmim w=75u l=75u
-Xdec2  ct   vss  cap_cmim w=75u l=75u
-Xdec3  ct   vss  cap_cmim w=75u l=75u
-Xdec4  ct   vss  cap_cmim w=75u l=75u
-Xfeed  vcm  ct   vss rhigh w=1u l=3.3u b=0
-vcm    vcm  vss  0.25
+Xbias  vcm  nbias sup sup vss mfe_bias
+Xcvcm  vcm  vss  cap_cmim w=81.6u l=81.6u
+Rwvcm  vcm  vcmw 53
+Cwvcm  vcmw vss  30f
+Xdec   ct   vss  cap_cmim w=150u l=150u
+Xfeed  vcmw ct   vss rhigh w=1u l=3.3u b=0
 
 * IF-node load
-* Mixer switches held off with rf at 0.25 V. The Q paths are tied to rf.
-Xsw    rf   p    rf n  rf vss vss vss vss vss mfe_switch
-vrf    rf   vss  0.25
-Cwp    p    vss  30f
-Cwn    n    vss  30f
+* Each node carries one off switch drain behind its IF line, as in the IP.
+* The rf side and the Q paths sit at vcm, held at AC ground as the RF port
+* holds them.
+Xsw    rf   swp  rf swn rf vss vss vss vss vss mfe_switch
+Erf    rf   vss  vcm vss 1
+Rwp    swp  p    0.18
+Rwn    swn  n    0.18
+Cwp    swp  vss  12f
+Cwn    swn  vss  12f
 .ends tank_port
 
-* trim pins
-vt0 t0 0 {vdd*trim_b0}
-vt1 t1 0 {vdd*trim_b1}
-vt2 t2 0 {vdd*trim_b2}
-vt3 t3 0 {vdd*trim_b3}
-vt4 t4 0 {vdd*trim_b4}
+* supply and trim pins
+vdd vdd 0 {vdd}
+vt0 t0  0 {vdd*trim_b0}
+vt1 t1  0 {vdd*trim_b1}
+vt2 t2  0 {vdd*trim_b2}
+vt3 t3  0 {vdd*trim_b3}
+vt4 t4  0 {vdd*trim_b4}
 
 * common mode, with the filter and its load
-Xcm    cmp  cmn  t0 t1 t2 t3 t4 0 tank_port
+Xcm    cmp  cmn  t0 t1 t2 t3 t4 vdd 0 tank_port
 Xbvd   cmp  cmn  cmop cmon bvd_filter
 Rlp    cmop 0    100
 Rln    cmon 0    100
@@ -46,7 +51,7 @@ icmp   0    cmp  dc 0 ac 1
 icmn   0    cmn  dc 0 ac 1
 
 * differential, tank alone
-Xdiff  dp   dn   t0 t1 t2 t3 t4 0 tank_port
+Xdiff  dp   dn   t0 t1 t2 t3 t4 vdd 0 tank_port
 idiff  dn   dp   dc 0 ac 1
 
 * ----------------------------------------------------------------------------
@@ -57,6 +62,7 @@ idiff  dn   dp   dc 0 ac 1
 * own. The CM figures are the worst of the three codes, and fcm_peak_ghz is
 * the lowest frequency of the CM impedance maximum above 1 GHz.
 .control
+set num_threads=1
 setplot const
 let tank_z03 = 0
 let tank_z35 = 0

@@ -28,31 +28,36 @@ vtrim_target trim_target 0 dc {trim_target_ghz}
 * ----------------------------------------------------------------------------
 .subckt trim_replica vss
 
-* trim pins
+* trim pins and supply
 vt0    t0   vss {vdd*trim_b0}
 vt1    t1   vss {vdd*trim_b1}
 vt2    t2   vss {vdd*trim_b2}
 vt3    t3   vss {vdd*trim_b3}
 vt4    t4   vss {vdd*trim_b4}
+vsup   sup  vss {vdd}
 
 * tank
 Xcap   p    n    t0 t1 t2 t3 t4 vss mfe_tankcap
 Xcoil  p    n    ct mfe_coil
 
-* centre tap, as in the top level
-Xdec1  ct   vss  cap_cmim w=75u l=75u
-Xdec2  ct   vss  cap_cmim w=75u l=75u
-Xdec3  ct   vss  cap_cmim w=75u l=75u
-Xdec4  ct   vss  cap_cmim w=75u l=75u
-Xfeed  vcm  ct   vss rhigh w=1u l=3.3u b=0
-vcm    vcm  vss  0.25
+* common mode from the replica bias, fed to the centre tap as in the top level
+Xbias  vcm  nbias sup sup vss mfe_bias
+Xcvcm  vcm  vss  cap_cmim w=81.6u l=81.6u
+Rwvcm  vcm  vcmw 53
+Cwvcm  vcmw vss  30f
+Xdec   ct   vss  cap_cmim w=150u l=150u
+Xfeed  vcmw ct   vss rhigh w=1u l=3.3u b=0
 
 * IF-node load
-* Mixer switches held off with rf at 0.25 V. The Q paths are tied to rf.
-Xsw    rf   p    rf n  rf vss vss vss vss vss mfe_switch
-vrf    rf   vss  0.25
-Cwp    p    vss  30f
-Cwn    n    vss  30f
+* Each node carries one off switch drain behind its IF line, as in the IP.
+* The rf side and the Q paths sit at vcm, held at AC ground as the RF port
+* holds them.
+Xsw    rf   swp  rf swn rf vss vss vss vss vss mfe_switch
+Erf    rf   vss  vcm vss 1
+Rwp    swp  p    0.18
+Rwn    swn  n    0.18
+Cwp    swp  vss  12f
+Cwn    swn  vss  12f
 
 * filter and its load
 Xbvd   p    n    op on bvd_filter
@@ -73,12 +78,25 @@ Xtrim_replica 0 trim_replica
 * A wide sweep is avoided because the filter ripple adds zero crossings of
 * its own in the passband.
 .control
+set num_threads=1
+
+* replica common mode
+op
+let trim_vcm = v(xtrim_replica.vcm)
+if trim_vcm < 0.05 or trim_vcm > 0.6
+  echo "error: trim replica common mode $&trim_vcm V, the bias did not start"
+  quit 1
+end
+echo "trim_vcm_v = $&trim_vcm"
+destroy $curplot
 setplot const
+
+* zero-phase offset from the target per code, positive above it
 let trim_hz = @vtrim_target[dc]*1e9
 let trim_start = trim_hz - 5e6
 let trim_stop = trim_hz + 5e6
-set trim_best = 16
-set trim_best_hz = 1e30
+let trim_offsets = vector(32)*0
+let trim_best = 0
 
 let trim_try = 0
 while trim_try < 32
@@ -87,16 +105,34 @@ while trim_try < 32
   ac lin 3 $&trim_start $&trim_stop
   let trim_phase = ph(v(xtrim_replica.p) - v(xtrim_replica.n))
   let trim_slope = abs(trim_phase[2] - trim_phase[0])/10e6
-  let trim_offset = abs(trim_phase[1])/trim_slope
-  if trim_offset < $trim_best_hz
-    set trim_best = $&trim_try
-    set trim_best_hz = $&trim_offset
+  let trim_offsets[trim_try] = trim_phase[1]/trim_slope
+  if abs(trim_offsets[trim_try]) < abs(trim_offsets[trim_best])
+    let trim_best = trim_try
   end
   destroy $curplot
   let trim_try = trim_try + 1
 end
 
-alterparam trim_code = $trim_best
+* A tank out of range must fail the run, because the end code would
+* otherwise pass silently with the tank detuned.
+let trim_offset_mhz = trim_offsets[trim_best]/1e6
+if trim_best = 0 or trim_best = 31
+  echo "error: trim code $&trim_best is an end code, the tank does not reach the target"
+  quit 1
+end
+
+* The step is taken to the neighbour on the target's side. Offsets fall as
+* the code rises, so a step that is not positive means a bank out of order.
+let trim_step_mhz = (trim_offsets[trim_best] - trim_offsets[trim_best + 1])/1e6
+if trim_offset_mhz < 0
+  let trim_step_mhz = (trim_offsets[trim_best - 1] - trim_offsets[trim_best])/1e6
+end
+if abs(trim_offset_mhz) > trim_step_mhz/2
+  echo "error: trim code $&trim_best leaves zero phase $&trim_offset_mhz MHz from the target, over half its $&trim_step_mhz MHz step"
+  quit 1
+end
+
+alterparam trim_code = $&trim_best
 reset
-echo "trim_code = $trim_best"
+echo "trim_code = $&trim_best"
 .endc

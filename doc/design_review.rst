@@ -42,7 +42,8 @@ run that covers it.
        so the small-tone reading moves by 0.6 to 9.7 dB with the blocker phase.
      - blocks blocker_130m, corrupts blocker_65m
      - Coherent windows of 100 ns and 200 ns after 60 ns of settling, at most
-       five levels searched from -10 dBm
+       five levels searched from -10 dBm; since replaced by Blackman-Harris windows of
+       50 ns (130 MHz) and 100 ns (65 MHz) after 100 ns, at most four levels (R11, F4)
      - tests/test_blocker.py, a two-tone record with a known 1 dB point in
        both blocker phases (present); blocker rows at tt, ss_hot and ss_cold
        (present)

@@ -3,23 +3,32 @@
 # ============================================================================
 from pathlib import Path
 
-from mfe import blocker, phasor, records
+from mfe import bench_frontend, blocker, phasor, records
 from mfe.records import RecordError
 
 LO_HZ = 1.9e9
 TONE_RF_HZ = 3.5e9
-SETTLE_S = 60e-9
-REFERENCE_WINDOW_S = 10e-9
+WINDOW_START_S = bench_frontend.WINDOW_START_S
+MOST_LEVELS = 4
 
 
-def tone_amplitude(record, frequencies, window_s):
-    """Small-tone amplitude at the I filter input over one coherent window."""
+def tone_amplitude(record, tones_hz, start, stop, shape):
+    """Small-tone amplitude at the I tank over one window.
+
+    A coherent window must hold whole cycles of every tone of the record. A
+    Blackman-Harris window needs the other tones outside its main lobe only.
+    """
     time = records.column(record, "time")
     differential = records.column(record, "v(ifip)") - records.column(record, "v(ifin)")
-    start = SETTLE_S
-    stop = SETTLE_S + window_s
-    phasor.check_coherent(frequencies, start, stop)
-    return abs(phasor.phasor(time, differential, TONE_RF_HZ - LO_HZ, start, stop))
+    tone_if_hz = TONE_RF_HZ - LO_HZ
+    if shape == "coherent":
+        phasor.check_coherent(tones_hz, start, stop)
+        return abs(phasor.phasor(time, differential, tone_if_hz, start, stop))
+    if shape == "blackman-harris":
+        others = [tone for tone in tones_hz if tone != tone_if_hz]
+        phasor.check_resolved(tone_if_hz, others, start, stop)
+        return abs(phasor.blackman_harris_phasor(time, differential, tone_if_hz, start, stop))
+    raise ValueError(f"window shape {shape!r} is neither coherent nor blackman-harris")
 
 
 def level_of(record):
@@ -29,26 +38,30 @@ def level_of(record):
     return levels.pop()
 
 
-def evaluate(run_dir, offset_hz, window_s):
+def evaluate(run_dir, offset_hz, window_s, shape):
     run_dir = Path(run_dir)
-    tone_frequencies = [TONE_RF_HZ, TONE_RF_HZ - LO_HZ]
-    blocker_frequencies = [TONE_RF_HZ + offset_hz, TONE_RF_HZ + offset_hz - LO_HZ]
+    start = WINDOW_START_S
+    stop = WINDOW_START_S + window_s
+    tones = [TONE_RF_HZ, TONE_RF_HZ - LO_HZ]
+    with_blocker = tones + [TONE_RF_HZ + offset_hz, TONE_RF_HZ + offset_hz - LO_HZ]
 
-    reference = tone_amplitude(records.read(run_dir / "ref.txt"), tone_frequencies,
-                               REFERENCE_WINDOW_S)
+    # The reference takes the same window as the levels, so that the filter's
+    # own settling cancels.
+    reference = tone_amplitude(records.read(run_dir / "ref.txt"), tones, start, stop, shape)
 
     level_files = sorted(run_dir.glob("blk*.txt"))
     if not level_files:
         raise RecordError(f"{run_dir}: no blocker level records")
-    if len(level_files) > 5:
-        raise RecordError(f"{run_dir}: {len(level_files)} levels, the search allows five")
+    if len(level_files) > MOST_LEVELS:
+        raise RecordError(
+            f"{run_dir}: {len(level_files)} levels, the search allows {MOST_LEVELS}")
 
     levels = []
     desense = []
     for path in level_files:
         record = records.read(path)
         levels.append(level_of(record))
-        amplitude = tone_amplitude(record, tone_frequencies + blocker_frequencies, window_s)
+        amplitude = tone_amplitude(record, with_blocker, start, stop, shape)
         desense.append(blocker.desense_db(reference, amplitude))
 
     point, kind = blocker.one_db_point(levels, desense)
@@ -61,4 +74,5 @@ def evaluate(run_dir, offset_hz, window_s):
 
 
 def post(run_dir):
-    return evaluate(run_dir, 130e6, 100e-9)
+    # 6.5 bins apart in 50 ns, as the 65 MHz search in 100 ns
+    return evaluate(run_dir, 130e6, 50e-9, "blackman-harris")

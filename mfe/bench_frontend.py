@@ -9,8 +9,8 @@ RF_HZ = 3.5e9
 IF_HZ = 1.6e9
 SOURCE_OHM = 50.0
 FILTER_LOAD_OHM = 200.0
-WINDOW_START_S = 60e-9
-WINDOW_STOP_S = 70e-9
+WINDOW_START_S = 100e-9
+WINDOW_STOP_S = 110e-9
 
 
 def port_phasors(record):
@@ -39,6 +39,16 @@ def lo_power_mw(record):
     return 1e3 * phasor.mean(time, supply, WINDOW_START_S, WINDOW_STOP_S)
 
 
+def vddlo_ripple_mv(record):
+    """Peak-to-peak ripple on the IP's vddlo pin over the window."""
+    time = records.column(record, "time")
+    supply = records.column(record, "v(vddlo)")
+    inside = (time >= WINDOW_START_S) & (time <= WINDOW_STOP_S)
+    if inside.sum() < 2:
+        raise records.RecordError("frontend record: no samples in the window")
+    return 1e3 * float(supply[inside].max() - supply[inside].min())
+
+
 def figures(record):
     source, pin_voltage, pin_current, i_output, q_output = port_phasors(record)
     available = available_dbm(source)
@@ -48,6 +58,7 @@ def figures(record):
         "s11_db": phasor.s11_db(pin_voltage, pin_current, SOURCE_OHM),
         "iq_irr_db": phasor.image_rejection_db(i_output, q_output),
         "lo_power_mw": lo_power_mw(record),
+        "vddlo_ripple_mv": vddlo_ripple_mv(record),
     }
 
 

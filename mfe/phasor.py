@@ -53,6 +53,40 @@ def phasor(time, values, frequency, start, stop):
     return scale * integral / (stop - start)
 
 
+# four-term Blackman-Harris, main lobe 4 bins either side, sidelobes -92 dB
+BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
+MAIN_LOBE_BINS = 4
+
+
+def blackman_harris_phasor(time, values, frequency, start, stop):
+    """Complex amplitude at one frequency over a Blackman-Harris window.
+
+    The window need not hold whole cycles of any tone, but every other tone
+    must lie outside the main lobe (check_resolved). The weighted integral is
+    divided by the integral of the window, so a tone at the frequency reads
+    its own amplitude.
+    """
+    if frequency <= 0:
+        raise RecordError("frequency must be positive")
+    window_time, window_values = window(time, values, start, stop)
+    angle = 2 * math.pi * (window_time - start) / (stop - start)
+    weight = sum((-1) ** order * coefficient * np.cos(order * angle)
+                 for order, coefficient in enumerate(BLACKMAN_HARRIS))
+    rotor = np.exp(-2j * math.pi * frequency * window_time)
+    integral = np.trapezoid(window_values * weight * rotor, window_time)
+    return 2.0 * integral / np.trapezoid(weight, window_time)
+
+
+def check_resolved(frequency, others, start, stop):
+    """Fail unless every other tone lies outside the window's main lobe."""
+    for other in others:
+        bins = abs(other - frequency) * (stop - start)
+        if bins < MAIN_LOBE_BINS:
+            raise RecordError(
+                f"{other:g} Hz lies {bins:.2f} bins from {frequency:g} Hz, "
+                f"inside the {MAIN_LOBE_BINS}-bin main lobe")
+
+
 def mean(time, values, start, stop):
     """Mean value over a window (the phasor at DC)."""
     return phasor(time, values, 0.0, start, stop).real

@@ -1,5 +1,5 @@
 # ============================================================================
-# pulses.py  crossings, gaps, duty and ready time of LO pulses
+# pulses.py  crossings, gaps, conduction and ready time of LO pulses
 # ============================================================================
 import numpy as np
 
@@ -68,38 +68,98 @@ def lo_period(time, phases, level):
     return float(np.median([period(time, phases[index], level) for index in alive]))
 
 
+# A running phase crosses the level both ways once a period. A stretch without
+# a rise or a fall of 1.5 periods is allowed at the ends of the record, and
+# anywhere it catches one missing pulse.
+LONGEST_PAUSE = 1.5
+
+
+def check_four_running(time, phases, level):
+    """Fail unless all four phases pulse across level through the whole record.
+
+    A phase held high is reported as an overlap with both of its neighbours,
+    a phase that stays low or pulses below level as not running, and a phase
+    that stops part way as a pause. Each raises PulseError.
+    """
+    time = np.asarray(time, dtype=float)
+    if len(phases) != 4:
+        raise PulseError(f"{len(phases)} phases given, four needed")
+    if not np.isfinite(level):
+        raise PulseError(f"level {level} is not a number")
+    values = []
+    for index, phase in enumerate(phases):
+        phase = np.asarray(phase, dtype=float)
+        if phase.shape != time.shape:
+            raise PulseError(f"phase {index} differs in length from time")
+        if not np.all(np.isfinite(phase)) or not np.all(np.isfinite(time)):
+            raise PulseError(f"phase {index} holds a value that is not a number")
+        values.append(phase)
+
+    for index, phase in enumerate(values):
+        if phase.min() >= level:
+            raise PulseError(f"phase {index} is held high, an overlap with both neighbours")
+        if phase.max() < level:
+            raise PulseError(f"phase {index} stays below {level:.3g} V and does not run")
+
+    period_s = lo_period(time, values, level)
+    for index, phase in enumerate(values):
+        for direction in ("rise", "fall"):
+            edges = crossings(time, phase, level, direction)
+            marks = np.concatenate(([time[0]], edges, [time[-1]]))
+            longest = np.max(np.diff(marks))
+            if longest > LONGEST_PAUSE * period_s:
+                raise PulseError(
+                    f"phase {index} has no {direction} at {level:.3g} V for "
+                    f"{longest * 1e12:.1f} ps, over one LO period ({period_s * 1e12:.1f} ps)")
+    return period_s
+
+
 # ----------------------------------------------------------------------------
 # gap, duty and edges of a running LO
 # ----------------------------------------------------------------------------
 def least_gap(time, phases, level):
     """Least fall-to-next-rise gap over adjacent phases, negative for overlap.
 
-    Each fall of phase k is paired with the nearest rise of phase k+1 (lo3
-    wraps to lo0) within 3/8 of a period. A fall without such a rise means the
-    phases are out of order, which raises. A phase that never pulses overlaps
-    nothing, so its pairs are left out.
+    All four phases must run through the record (check_four_running), else
+    PulseError is raised. A phase held high or stuck low fails that way rather
+    than with a gap. Each fall of phase k is paired with the nearest rise of
+    phase k+1 (lo3 wraps to lo0) within 3/8 of a period. A fall without such a
+    rise means the phases are out of order, which raises too.
     """
     time = np.asarray(time, dtype=float)
-    window = 0.375 * lo_period(time, phases, level)
-    alive = running(time, phases, level)
+    window = 0.375 * check_four_running(time, phases, level)
     least = None
     for index, phase in enumerate(phases):
-        following_index = (index + 1) % len(phases)
-        if index not in alive or following_index not in alive:
-            continue
+        following = phases[(index + 1) % len(phases)]
         falls = crossings(time, phase, level, "fall")
-        rises = crossings(time, phases[following_index], level, "rise")
+        rises = crossings(time, following, level, "rise")
         for fall in falls:
             if fall - window < time[0] or fall + window > time[-1]:
                 continue
             near = rises[np.abs(rises - fall) <= window]
             if len(near) == 0:
-                raise PulseError(f"phase {index + 1} does not follow phase {index}")
+                raise PulseError(f"phase {(index + 1) % len(phases)} does not follow phase {index}")
             gap = near[np.argmin(np.abs(near - fall))] - fall
             least = gap if least is None else min(least, gap)
     if least is None:
         raise PulseError("no complete fall-to-rise pair in the record")
     return least
+
+
+def conduction_window(time, phases, threshold):
+    """Least time above threshold of any whole pulse, as a fraction of the LO period.
+
+    The least is taken over the four phases and every pulse that rises and
+    falls inside the record. The period is the median rise-to-rise interval
+    at the threshold. All four phases must run across the threshold through
+    the record (check_four_running), else PulseError is raised.
+    """
+    time = np.asarray(time, dtype=float)
+    period_s = check_four_running(time, phases, threshold)
+    widths = [fall - rise for phase in phases for rise, fall in pulses(time, phase, threshold)]
+    if not widths:
+        raise PulseError("no whole pulse above the threshold in the record")
+    return min(widths) / period_s
 
 
 def widest_pulse(time, phases, level):

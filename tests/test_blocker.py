@@ -8,18 +8,21 @@ from pathlib import Path
 
 import numpy as np
 
-from mfe import bench_blocker, blocker
+from mfe import bench_blocker, bench_blocker65, blocker, phasor, records
 from mfe.records import RecordError
 
 TONE_IF_HZ = 1.6e9
 
 
 def write_record(path, stop_s, tone_amplitude, blocker_amplitude, blocker_if_hz,
-                 blocker_phase, level_dbm=None, seed=5):
+                 blocker_phase, level_dbm=None, seed=5, envelope_s=None):
+    """Two IF tones on uneven steps; envelope_s adds a decaying 20% on the tone."""
     generator = np.random.default_rng(seed)
     steps = generator.uniform(0.5, 1.5, int(stop_s / 4e-12))
     time = np.concatenate(([0.0], np.cumsum(steps)))
     time *= stop_s / time[-1]
+    if envelope_s is not None:
+        tone_amplitude = tone_amplitude * (1 + 0.2 * np.exp(-time / envelope_s))
     differential = (tone_amplitude * np.cos(2 * math.pi * TONE_IF_HZ * time + 0.3)
                     + blocker_amplitude * np.cos(2 * math.pi * blocker_if_hz * time + blocker_phase))
     columns = {"time": time, "v(ifip)": 0.25 + differential / 2,
@@ -78,24 +81,29 @@ class OneDbPointTest(unittest.TestCase):
             blocker.desense_db(1.0, 0.0)
 
 
-class TwoToneRecordTest(unittest.TestCase):
+RECORD_S = bench_blocker.WINDOW_START_S + 100e-9
 
-    def run_search(self, folder, blocker_phase, levels, one_db_dbm):
-        reference = 1e-2
-        write_record(Path(folder) / "ref.txt", 70e-9, reference, 0.0, 1.73e9, 0.0)
-        for index, level in enumerate(levels, start=1):
-            blocker_amplitude = 0.1 * 10 ** (level / 20)
-            write_record(Path(folder) / f"blk{index}.txt", 160e-9,
-                         compressed(level, one_db_dbm), blocker_amplitude, 1.73e9,
-                         blocker_phase, level_dbm=level)
-        return bench_blocker.post(folder)
+
+def write_search(folder, blocker_if_hz, blocker_phase, levels, one_db_dbm):
+    """Reference and level records with a known 1 dB point."""
+    write_record(Path(folder) / "ref.txt", RECORD_S, 1e-2, 0.0, blocker_if_hz, 0.0)
+    for index, level in enumerate(levels, start=1):
+        blocker_amplitude = 0.1 * 10 ** (level / 20)
+        write_record(Path(folder) / f"blk{index}.txt", RECORD_S,
+                     compressed(level, one_db_dbm), blocker_amplitude, blocker_if_hz,
+                     blocker_phase, level_dbm=level)
+
+
+class TwoToneRecordTest(unittest.TestCase):
 
     def test_known_desense_in_both_blocker_phases(self):
         for phase in (0.0, math.pi / 2):
             with self.subTest(phase=phase), tempfile.TemporaryDirectory() as folder:
-                figures = self.run_search(folder, phase, [-10, -5, 0, 5], 2.0)
+                write_search(folder, 1.73e9, phase, [-10, -5, 0, 5], 2.0)
+                figures = bench_blocker.post(folder)
                 self.assertAlmostEqual(figures["b1db_dbm"], 2.0, delta=0.05)
                 self.assertEqual(figures["b1db_bound"], 0)
+                self.assertEqual(figures["levels_run"], 4)
 
     def test_short_window_would_leak(self):
         # the blocker IF lies 1.3 bins from the tone in 10 ns, far off a whole number
@@ -103,30 +111,110 @@ class TwoToneRecordTest(unittest.TestCase):
             bench_blocker.tone_amplitude({"time": np.linspace(0, 200e-9, 10),
                                           "v(ifip)": np.zeros(10),
                                           "v(ifin)": np.zeros(10)},
-                                         [1.6e9, 1.73e9], 10e-9)
+                                         [1.6e9, 1.73e9], 60e-9, 70e-9, "coherent")
+
+    def test_reference_settles_with_the_levels(self):
+        # A tone still settling reads no desensitization once the reference
+        # takes the level window. A 10 ns reference from 60 ns reads 0.06 dB.
+        def settling(folder, name, blocker_amplitude, level_dbm=None):
+            write_record(Path(folder) / name, RECORD_S, 1e-2, blocker_amplitude, 1.73e9, 0.0,
+                         level_dbm=level_dbm, envelope_s=20e-9)
+
+        with tempfile.TemporaryDirectory() as folder:
+            settling(folder, "ref.txt", 0.0)
+            settling(folder, "blk1.txt", 1e-4, level_dbm=-10)
+            settling(folder, "blk2.txt", 1e-3, level_dbm=-5)
+            figures = bench_blocker.post(folder)
+            self.assertAlmostEqual(figures["desense1_db"], 0.0, delta=0.003)
+            self.assertAlmostEqual(figures["desense2_db"], 0.0, delta=0.003)
+            early = bench_blocker.tone_amplitude(records.read(Path(folder) / "ref.txt"),
+                                                 [3.5e9, 1.6e9], 60e-9, 70e-9, "coherent")
+            late = bench_blocker.tone_amplitude(records.read(Path(folder) / "ref.txt"),
+                                                [3.5e9, 1.6e9], bench_blocker.WINDOW_START_S,
+                                                RECORD_S, "coherent")
+            self.assertGreater(blocker.desense_db(early, late), 0.04)
+
+    def test_five_levels_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_search(folder, 1.73e9, 0.0, [-10, -5, 0, 5, 8], 2.0)
+            with self.assertRaisesRegex(RecordError, "allows 4"):
+                bench_blocker.post(folder)
+
+    def test_short_reference_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_search(folder, 1.73e9, 0.0, [-10, 0], 2.0)
+            write_record(Path(folder) / "ref.txt", 70e-9, 1e-2, 0.0, 1.73e9, 0.0)
+            with self.assertRaises(RecordError):
+                bench_blocker.post(folder)
 
     def test_missing_reference_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            write_record(Path(folder) / "blk1.txt", 160e-9, 1e-2, 0.1, 1.73e9, 0.0, level_dbm=-10)
+            write_record(Path(folder) / "blk1.txt", RECORD_S, 1e-2, 0.1, 1.73e9, 0.0,
+                         level_dbm=-10)
             with self.assertRaises(RecordError):
                 bench_blocker.post(folder)
 
     def test_missing_levels_fail(self):
         with tempfile.TemporaryDirectory() as folder:
-            write_record(Path(folder) / "ref.txt", 70e-9, 1e-2, 0.0, 1.73e9, 0.0)
+            write_record(Path(folder) / "ref.txt", RECORD_S, 1e-2, 0.0, 1.73e9, 0.0)
             with self.assertRaises(RecordError):
                 bench_blocker.post(folder)
 
     def test_garbled_level_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            write_record(Path(folder) / "ref.txt", 70e-9, 1e-2, 0.0, 1.73e9, 0.0)
+            write_record(Path(folder) / "ref.txt", RECORD_S, 1e-2, 0.0, 1.73e9, 0.0)
             path = Path(folder) / "blk1.txt"
-            write_record(path, 160e-9, 1e-2, 0.1, 1.73e9, 0.0, level_dbm=-10)
+            write_record(path, RECORD_S, 1e-2, 0.1, 1.73e9, 0.0, level_dbm=-10)
             lines = path.read_text().splitlines()
             lines[1000] = lines[1000].replace("e", "x", 1)
             path.write_text("\n".join(lines) + "\n")
             with self.assertRaises(RecordError):
                 bench_blocker.post(folder)
+
+
+class BlackmanHarrisSearchTest(unittest.TestCase):
+    """The 65 MHz search on 100 ns, where the IFs lie 6.5 bins apart."""
+
+    def test_known_desense_in_both_blocker_phases(self):
+        for phase in (0.0, math.pi / 2):
+            with self.subTest(phase=phase), tempfile.TemporaryDirectory() as folder:
+                write_search(folder, 1.665e9, phase, [-10, -5, 0, 5], 2.0)
+                figures = bench_blocker65.post(folder)
+                self.assertAlmostEqual(figures["b1db_dbm"], 2.0, delta=0.05)
+                self.assertEqual(figures["b1db_bound"], 0)
+                self.assertAlmostEqual(figures["desense4_db"], 2.0, delta=0.01)
+
+    def test_rectangular_window_would_not_hold(self):
+        # At +5 dBm the blocker IF is 25 dB over the tone. A plain 100 ns
+        # window leaks -26 dB of it into the tone bin, so the reading moves by
+        # decibels with the blocker phase, while the windowed one holds.
+        start = bench_blocker.WINDOW_START_S
+        errors = []
+        for phase in (0.0, math.pi / 2, math.pi):
+            with tempfile.TemporaryDirectory() as folder:
+                path = Path(folder) / "blk.txt"
+                write_record(path, RECORD_S, 1e-2, 0.1 * 10 ** 0.25, 1.665e9, phase,
+                             level_dbm=5)
+                record = records.read(path)
+            differential = record["v(ifip)"] - record["v(ifin)"]
+            windowed = bench_blocker.tone_amplitude(
+                record, [3.5e9, 1.6e9, 3.565e9, 1.665e9], start, RECORD_S, "blackman-harris")
+            plain = abs(phasor.phasor(record["time"], differential, 1.6e9, start, RECORD_S))
+            self.assertAlmostEqual(blocker.desense_db(1e-2, windowed), 0.0, delta=0.01)
+            errors.append(abs(blocker.desense_db(1e-2, plain)))
+        self.assertGreater(max(errors), 1.0)
+
+    def test_coherent_window_refuses_65_mhz(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_search(folder, 1.665e9, 0.0, [-10, 0], 2.0)
+            with self.assertRaises(RecordError):
+                bench_blocker.evaluate(folder, 65e6, 100e-9, "coherent")
+
+    def test_blocker_inside_main_lobe_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_search(folder, 1.63e9, 0.0, [-10, 0], 2.0)
+            with self.assertRaises(RecordError):
+                bench_blocker.evaluate(folder, 30e6, 100e-9, "blackman-harris")
 
 
 if __name__ == "__main__":

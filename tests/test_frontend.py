@@ -15,7 +15,8 @@ TWO_PI = 2 * math.pi
 
 
 def synthetic(z_in=100.0, i_amplitude=0.01, q_gain=1.0, q_phase_deg=90.0,
-              supply_current=-10e-3, stop=70e-9, count=30000, seed=7):
+              supply_current=-10e-3, stop=None, count=30000, seed=7):
+    stop = bench_frontend.WINDOW_STOP_S if stop is None else stop
     generator = np.random.default_rng(seed)
     time = np.concatenate(([0.0], np.cumsum(generator.uniform(0.5, 1.5, count))))
     time *= stop / time[-1]
@@ -74,7 +75,7 @@ class FrontendTest(unittest.TestCase):
 
     def test_short_record_fails(self):
         with self.assertRaises(RecordError):
-            bench_frontend.figures(synthetic(stop=65e-9))
+            bench_frontend.figures(synthetic(stop=bench_frontend.WINDOW_STOP_S - 5e-9))
 
     def test_missing_and_garbled_files_fail(self):
         with tempfile.TemporaryDirectory() as folder:

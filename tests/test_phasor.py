@@ -62,6 +62,37 @@ class PhasorTest(unittest.TestCase):
             phasor.phasor(time, np.cos(time)[:-1], 1.6e9, 0, 10e-9)
 
 
+class BlackmanHarrisTest(unittest.TestCase):
+    time = uneven_time(100e-9, 30000, seed=4)
+
+    def test_amplitude_and_phase_off_whole_cycles(self):
+        # 1.6031 GHz holds 160.31 cycles in 100 ns
+        values = 0.3 * np.cos(2 * math.pi * 1.6031e9 * self.time + 0.7) + 0.1
+        result = phasor.blackman_harris_phasor(self.time, values, 1.6031e9, 0, 100e-9)
+        self.assertAlmostEqual(abs(result), 0.3, delta=3e-4)
+        self.assertAlmostEqual(np.angle(result), 0.7, delta=1e-3)
+
+    def test_strong_tone_six_and_a_half_bins_away(self):
+        # 30 dB over the tone; a plain window leaks 1/(6.5 pi) of it
+        for phase in (0.0, math.pi / 2):
+            values = (1e-2 * np.cos(2 * math.pi * 1.6e9 * self.time)
+                      + 0.316 * np.cos(2 * math.pi * 1.665e9 * self.time + phase))
+            windowed = phasor.blackman_harris_phasor(self.time, values, 1.6e9, 0, 100e-9)
+            plain = phasor.phasor(self.time, values, 1.6e9, 0, 100e-9)
+            with self.subTest(phase=phase):
+                self.assertAlmostEqual(abs(windowed), 1e-2, delta=1e-5)
+                self.assertGreater(abs(abs(plain) - 1e-2), 2e-3)
+
+    def test_tone_inside_main_lobe_fails(self):
+        with self.assertRaises(RecordError):
+            phasor.check_resolved(1.6e9, [1.63e9], 0, 100e-9)
+        phasor.check_resolved(1.6e9, [1.665e9, 3.5e9], 0, 100e-9)
+
+    def test_window_outside_record_fails(self):
+        with self.assertRaises(RecordError):
+            phasor.blackman_harris_phasor(self.time, np.cos(self.time), 1.6e9, 50e-9, 150e-9)
+
+
 class PortTest(unittest.TestCase):
 
     def test_s11_of_known_loads(self):

@@ -2,6 +2,8 @@
 # test_pulses.py  LO pulse measurements on synthetic records
 # ============================================================================
 import os
+import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -11,6 +13,7 @@ import numpy as np
 from mfe import bench_lopath, bench_startup, pulses, records
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 1.9e9
 SUPPLY = 1.2
 
@@ -130,24 +133,50 @@ class GapTest(unittest.TestCase):
         with self.assertRaises(pulses.PulseError):
             self.gap_ps(phases)
 
-    def test_stuck_phase_is_left_out(self):
-        phases = four_phases(self.time, gaps=(7e-12, 5e-12, 9e-12, 11e-12))
-        phases[2] = np.zeros_like(self.time)
-        # only the pairs lo3 to lo0 and lo0 to lo1 remain
-        self.assertAlmostEqual(self.gap_ps(phases), 7.0, places=2)
-        self.assertEqual(pulses.running(self.time, phases, SUPPLY / 2), [0, 1, 3])
+    def test_phase_stuck_low_fails(self):
+        # a dead phase once read 10 ps and passed both gap rows
+        for dead in (0, 2):
+            phases = four_phases(self.time, gaps=(7e-12, 5e-12, 9e-12, 11e-12))
+            phases[dead] = np.zeros_like(self.time)
+            with self.subTest(dead=dead), self.assertRaisesRegex(pulses.PulseError, "does not run"):
+                self.gap_ps(phases)
+
+    def test_phase_stuck_high_fails(self):
+        for held in (1, 3):
+            phases = four_phases(self.time)
+            phases[held] = np.full_like(self.time, SUPPLY)
+            with self.subTest(held=held), self.assertRaisesRegex(pulses.PulseError, "held high"):
+                self.gap_ps(phases)
+
+    def test_collapsed_phase_fails(self):
+        # pulses that peak below half swing never cross the level
+        phases = four_phases(self.time, shape={2: {"amplitude": 0.45 * SUPPLY}})
+        with self.assertRaises(pulses.PulseError):
+            self.gap_ps(phases)
+
+    def test_phase_that_stops_fails(self):
+        for level in (0.0, SUPPLY):
+            phases = four_phases(self.time)
+            phases[1] = np.where(self.time > 2.5e-9, level, phases[1])
+            with self.subTest(level=level), self.assertRaises(pulses.PulseError):
+                self.gap_ps(phases)
 
     def test_no_running_phase_raises(self):
         phases = [np.zeros_like(self.time)] * 4
         with self.assertRaises(pulses.PulseError):
             self.gap_ps(phases)
 
-    def test_shared_pulse_with_dead_phases_still_overlaps(self):
-        # lo0 and lo1 both I&Q, lo3 stuck: the copy still reads an overlap
+    def test_three_phases_raise(self):
+        with self.assertRaises(pulses.PulseError):
+            self.gap_ps(four_phases(self.time)[:3])
+
+    def test_shared_pulse_with_dead_phase_fails(self):
+        # lo0 and lo1 both I&Q, lo3 stuck
         phases = four_phases(self.time)
         phases[0] = phases[1].copy()
         phases[3] = np.zeros_like(self.time)
-        self.assertLess(self.gap_ps(phases), -100.0)
+        with self.assertRaises(pulses.PulseError):
+            self.gap_ps(phases)
 
     def test_widest_pulse_in_both_orders(self):
         narrow = four_phases(self.time, gaps=(10e-12,) * 4)
@@ -172,6 +201,76 @@ class GapTest(unittest.TestCase):
         phases[1] = np.maximum(phases[1], runt)
         with self.assertRaises(pulses.PulseError):
             pulses.slowest_edge(self.time, phases, low, high)
+
+
+class ConductionTest(unittest.TestCase):
+    time = np.arange(0, 4.5e-9, 0.5e-12)
+    # 30 ps rises and 10 ps falls (20 to 80%) last 50 and 16.7 ps end to end
+    shape = {index: {"rise": 30e-12, "fall": 10e-12} for index in range(4)}
+
+    def window_pct(self, phases, fraction):
+        return 100 * pulses.conduction_window(self.time, phases, fraction * SUPPLY)
+
+    def expected_pct(self, half_width, fraction):
+        ramps = (30e-12 + 10e-12) / 0.6
+        return 100 * (half_width - (fraction - 0.5) * ramps) / PERIOD
+
+    def narrowed(self, phases, index, pulse, amount):
+        """Copy of phases with one pulse of one phase ended early."""
+        rises = pulses.crossings(self.time, phases[index], SUPPLY / 2, "rise")
+        falls = pulses.crossings(self.time, phases[index], SUPPLY / 2, "fall")
+        edges = [(rise, falls[falls > rise][0]) for rise in rises]
+        start, end = edges[pulse]
+        edges[pulse] = (start, end - amount)
+        changed = list(phases)
+        changed[index] = phase_wave(self.time, edges, **self.shape[index])
+        return changed
+
+    def test_known_width_at_two_thresholds(self):
+        phases = four_phases(self.time, gaps=(10e-12,) * 4, shape=self.shape)
+        half_width = PERIOD / 4 - 10e-12
+        self.assertAlmostEqual(self.window_pct(phases, 0.5), self.expected_pct(half_width, 0.5),
+                               places=2)
+        self.assertAlmostEqual(self.window_pct(phases, 0.75), self.expected_pct(half_width, 0.75),
+                               places=2)
+        # 23.1% at half swing and 19.9% at three quarters
+        self.assertAlmostEqual(self.window_pct(phases, 0.75), 19.93, places=1)
+
+    def test_narrow_pulse_found_in_either_phase(self):
+        phases = four_phases(self.time, gaps=(10e-12,) * 4, shape=self.shape)
+        half_width = PERIOD / 4 - 10e-12 - 25e-12
+        for index, pulse in ((0, 1), (3, 5)):
+            narrow = self.narrowed(phases, index, pulse, 25e-12)
+            with self.subTest(index=index, pulse=pulse):
+                self.assertAlmostEqual(self.window_pct(narrow, 0.7),
+                                       self.expected_pct(half_width, 0.7), places=2)
+
+    def test_phase_stuck_low_or_high_fails(self):
+        for index, level in ((1, 0.0), (2, SUPPLY)):
+            phases = four_phases(self.time, shape=self.shape)
+            phases[index] = np.full_like(self.time, level)
+            with self.subTest(index=index), self.assertRaises(pulses.PulseError):
+                self.window_pct(phases, 0.7)
+
+    def test_phase_below_threshold_fails(self):
+        # runs at half swing but never reaches the conduction level
+        phases = four_phases(self.time, shape={0: {"amplitude": 0.65 * SUPPLY}})
+        self.assertGreater(self.window_pct(phases, 0.5), 15)
+        with self.assertRaises(pulses.PulseError):
+            self.window_pct(phases, 0.7)
+
+    def test_garbled_input_fails(self):
+        phases = four_phases(self.time, shape=self.shape)
+        bad = list(phases)
+        bad[2] = bad[2].copy()
+        bad[2][3000] = np.nan
+        short = list(phases)
+        short[1] = short[1][:-10]
+        for case in (bad, short, phases[:3]):
+            with self.assertRaises(pulses.PulseError):
+                self.window_pct(case, 0.7)
+        with self.assertRaises(pulses.PulseError):
+            pulses.conduction_window(self.time[::-1], phases, 0.7 * SUPPLY)
 
 
 # ----------------------------------------------------------------------------
@@ -237,13 +336,20 @@ class PostTest(unittest.TestCase):
         time = np.arange(0, length, 0.5e-12)
         phases = four_phases(time, first=0.1e-9)
         columns = {"time": time, "v(vddlo)": np.full_like(time, SUPPLY),
-                   "i(vddlo)": np.full_like(time, current)}
+                   "i(vddlo)": np.full_like(time, current), "v(vcm)": np.full_like(time, 0.25)}
         columns.update({name: phase for name, phase in zip(bench_lopath.PHASES, phases)})
         return columns
 
+    def write_lopath(self, folder, columns):
+        """Record and Ron sweep; a square law puts the switch level at 0.75 V."""
+        write_record(folder, "lopath.txt", columns)
+        gate = np.linspace(0, 1.2, 601)
+        ron = 1 / (0.3 * np.maximum(gate - 0.45, 1e-4))
+        write_record(folder, "ron.txt", {"gate_source": gate, "ron": ron})
+
     def test_lopath_figures(self):
         with tempfile.TemporaryDirectory() as folder:
-            write_record(folder, "lopath.txt", self.lopath_columns())
+            self.write_lopath(folder, self.lopath_columns())
             figures = bench_lopath.post(folder)
         self.assertAlmostEqual(figures["gap_ps"], 10.0, places=1)
         self.assertAlmostEqual(figures["duty_pct"], 100 * (PERIOD / 4 - 10e-12) / PERIOD, places=1)
@@ -251,10 +357,13 @@ class PostTest(unittest.TestCase):
         self.assertAlmostEqual(figures["i_vddlo_ma"], 15.0, places=2)
         self.assertAlmostEqual(figures["lo_power_mw"], 18.0, places=2)
         self.assertEqual(figures["phases_running"], 4)
+        # 0.75 V is 5/8 of the swing, 8.3 ps inside the half-swing width
+        width = PERIOD / 4 - 10e-12 - 0.125 * 2 * 20e-12 / 0.6
+        self.assertAlmostEqual(figures["window_pct"], 100 * width / PERIOD, places=1)
 
     def test_lopath_short_record_raises(self):
         with tempfile.TemporaryDirectory() as folder:
-            write_record(folder, "lopath.txt", self.lopath_columns(length=2e-9))
+            self.write_lopath(folder, self.lopath_columns(length=2e-9))
             with self.assertRaises(records.RecordError):
                 bench_lopath.post(folder)
 
@@ -262,7 +371,7 @@ class PostTest(unittest.TestCase):
         columns = self.lopath_columns()
         del columns["v(xcore.lo2)"]
         with tempfile.TemporaryDirectory() as folder:
-            write_record(folder, "lopath.txt", columns)
+            self.write_lopath(folder, columns)
             with self.assertRaises(records.RecordError):
                 bench_lopath.post(folder)
 
@@ -278,6 +387,17 @@ class PostTest(unittest.TestCase):
             bench_lopath.post(CASES / "lopath_garbled")
         with self.assertRaises(records.RecordError):
             bench_startup.post(CASES / "startup_truncated")
+
+    def test_lopath_post_fails_on_a_held_phase(self):
+        columns = self.lopath_columns()
+        columns["v(xcore.lo2)"] = np.full_like(columns["time"], SUPPLY)
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_lopath(folder, columns)
+            result = subprocess.run([sys.executable, "-m", "mfe.post", "lopath", folder],
+                                    cwd=ROOT, capture_output=True, text=True, timeout=60)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("held high", result.stderr)
 
     def test_startup_figure(self):
         time = np.arange(0, 40e-9, 2e-12)

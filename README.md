@@ -118,15 +118,21 @@ The project needs these tools, which the CI machine has installed:
 |---|---|
 | `signoff` | the sign-off command; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
 | ngspice 45 | every simulation, with the OSDI models of the PDK |
-| IHP SG13G2 PDK under `$PDK_ROOT` | sg13_lv devices, rhigh and cap_cmim |
+| KLayout 0.30 | the layout script of the core and its picture |
+| IHP SG13G2 PDK under `$PDK_ROOT` | sg13_lv devices, rhigh, cap_cmim and the PCells of the core |
 | Python 3.11 with NumPy 2 | the measurements that turn records into figures |
 
-Two commands do all the set-up and work on a fresh machine:
+The make targets are listed below.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the frontend testbench at tt and prints its figures |
-| `make test` | runs the unit tests of the measurements, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the unit tests of the measurements, then the core's layout and extraction and `signoff run` on every configuration in `signoff/` |
+| `make sim` | the frontend testbench at tt, with its figures |
+| `make gds` | the layout of the core, `build/gds/mfe_core.gds` |
+| `make extract` | the layout check and extraction of the core, and its netlist with merged fingers |
+| `make crossings` | each block's shortest testbench at the four corner crossings (results in doc/crossings.rst) |
+| `make plots-layout` | the picture of the core in doc/plots |
+| `make lopath`, `make startup`, `make tank` | one testbench at tt |
 
 `.ci/run` installs what CI uses, calls `make test` and prints `signoff/pending`, the list
 of what is not met yet.
@@ -136,6 +142,8 @@ of what is not met yet.
 | Folder | Contents |
 |---|---|
 | `spice/` | the cells and their parents |
+| `layout/` | the layout script of the core and the script of its picture |
+| `crossings/` | the configuration of the corner crossings |
 | `benches/` | ngspice testbenches, the acoustic filter model and the shared trim search |
 | `mfe/` | Python measurements that turn simulation records into figures |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
