@@ -2,6 +2,7 @@
 # bench_lopath.py  gap, duty, edges and current of the LO path
 # ============================================================================
 import os
+import sys
 
 import numpy as np
 
@@ -36,15 +37,33 @@ def post(run_dir):
     level = vcm + conduction.ten_times_gate_voltage(
         records.column(sweep, "gate_source"), records.column(sweep, "ron"), supply - vcm)
 
-    return {
-        "gap_ps": 1e12 * pulses.least_gap(time, phases, half),
-        "window_pct": 100 * pulses.conduction_window(time, phases, level),
+    figures = {}
+    try:
+        figures["gap_ps"] = 1e12 * pulses.least_gap(time, phases, half)
+        running = True
+    except pulses.PhaseNotRunning as error:
+        # A held or dead phase is a broken LO. It is reported as minus a
+        # quarter period of gap, so that the gap rows fail with a figure.
+        print(f"post: lopath: {error}; gap taken as minus a quarter period", file=sys.stderr)
+        figures["gap_ps"] = -0.25e12 * lo_period
+        running = False
+    try:
+        figures["window_pct"] = 100 * pulses.conduction_window(time, phases, level)
+    except pulses.PhaseNotRunning as error:
+        # a gate that never reaches the conduction level conducts for no time
+        print(f"post: lopath: {error}; no conduction window", file=sys.stderr)
+        figures["window_pct"] = 0.0
+    figures.update({
         "conduction_level_v": level,
         "vcm_v": vcm,
-        "duty_pct": 100 * pulses.widest_pulse(time, phases, half) / lo_period,
-        "edge_ps": 1e12 * pulses.slowest_edge(time, phases, 0.2 * supply, 0.8 * supply),
         "lo_period_ps": 1e12 * lo_period,
         "phases_running": len(pulses.running(time, phases, half)),
         "i_vddlo_ma": 1e3 * mean_current,
         "lo_power_mw": 1e3 * mean_current * supply,
-    }
+    })
+    if running:
+        figures["duty_pct"] = 100 * pulses.widest_pulse(time, phases, half) / lo_period
+        figures["edge_ps"] = 1e12 * pulses.slowest_edge(time, phases, 0.2 * supply, 0.8 * supply)
+    else:
+        print("post: lopath: duty and edges are not measured on a broken LO", file=sys.stderr)
+    return figures

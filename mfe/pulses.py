@@ -10,6 +10,10 @@ class PulseError(RecordError):
     """The waveforms hold no measurable pulse train."""
 
 
+class PhaseNotRunning(PulseError):
+    """A phase is held high, stays below the level or stops part way."""
+
+
 # ----------------------------------------------------------------------------
 # crossings
 # ----------------------------------------------------------------------------
@@ -97,9 +101,9 @@ def check_four_running(time, phases, level):
 
     for index, phase in enumerate(values):
         if phase.min() >= level:
-            raise PulseError(f"phase {index} is held high, an overlap with both neighbours")
+            raise PhaseNotRunning(f"phase {index} is held high, an overlap with both neighbours")
         if phase.max() < level:
-            raise PulseError(f"phase {index} stays below {level:.3g} V and does not run")
+            raise PhaseNotRunning(f"phase {index} stays below {level:.3g} V and does not run")
 
     period_s = lo_period(time, values, level)
     for index, phase in enumerate(values):
@@ -108,7 +112,7 @@ def check_four_running(time, phases, level):
             marks = np.concatenate(([time[0]], edges, [time[-1]]))
             longest = np.max(np.diff(marks))
             if longest > LONGEST_PAUSE * period_s:
-                raise PulseError(
+                raise PhaseNotRunning(
                     f"phase {index} has no {direction} at {level:.3g} V for "
                     f"{longest * 1e12:.1f} ps, over one LO period ({period_s * 1e12:.1f} ps)")
     return period_s
@@ -117,17 +121,33 @@ def check_four_running(time, phases, level):
 # ----------------------------------------------------------------------------
 # gap, duty and edges of a running LO
 # ----------------------------------------------------------------------------
+def longest_overlap(time, phases, level):
+    """Longest time that two phases, adjacent or not, are both above level."""
+    spans = [pulses(time, phase, level) for phase in phases]
+    longest = 0.0
+    for first in range(len(phases)):
+        for second in range(first + 1, len(phases)):
+            for rise, fall in spans[first]:
+                for other_rise, other_fall in spans[second]:
+                    longest = max(longest, min(fall, other_fall) - max(rise, other_rise))
+    return longest
+
+
 def least_gap(time, phases, level):
     """Least fall-to-next-rise gap over adjacent phases, negative for overlap.
 
     All four phases must run through the record (check_four_running), else
     PulseError is raised. A phase held high or stuck low fails that way rather
-    than with a gap. Each fall of phase k is paired with the nearest rise of
-    phase k+1 (lo3 wraps to lo0) within 3/8 of a period. A fall without such a
-    rise means the phases are out of order, which raises too.
+    than with a gap. Where two phases are high together, the gap is minus the
+    longest such overlap. Otherwise each fall of phase k is paired with the
+    nearest rise of phase k+1 (lo3 wraps to lo0) within 3/8 of a period, and a
+    fall without such a rise means the phases are out of order, which raises.
     """
     time = np.asarray(time, dtype=float)
     window = 0.375 * check_four_running(time, phases, level)
+    overlap = longest_overlap(time, phases, level)
+    if overlap > 0:
+        return -overlap
     least = None
     for index, phase in enumerate(phases):
         following = phases[(index + 1) % len(phases)]

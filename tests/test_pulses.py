@@ -128,6 +128,19 @@ class GapTest(unittest.TestCase):
         phases[0] = phases[1].copy()
         self.assertLess(self.gap_ps(phases), -100.0)
 
+    def test_late_shared_pulse_overlaps(self):
+        # lo0 wired to I&Q and 80 ps late, so that no lo0 rise lies near a lo3
+        # fall; it overlaps lo2 for 80 ps less the 10 ps gap
+        phases = four_phases(self.time)
+        shift = int(round(80e-12 / 0.5e-12))
+        phases[0] = np.concatenate((np.zeros(shift), phases[1][:-shift]))
+        self.assertAlmostEqual(self.gap_ps(phases), -70.0, delta=0.5)
+
+    def test_opposite_phases_overlap(self):
+        phases = four_phases(self.time)
+        phases[2] = phases[0].copy()
+        self.assertLess(self.gap_ps(phases), -100.0)
+
     def test_wrong_order_raises(self):
         phases = four_phases(self.time, order=(0, 3, 2, 1))
         with self.assertRaises(pulses.PulseError):
@@ -388,16 +401,30 @@ class PostTest(unittest.TestCase):
         with self.assertRaises(records.RecordError):
             bench_startup.post(CASES / "startup_truncated")
 
-    def test_lopath_post_fails_on_a_held_phase(self):
-        columns = self.lopath_columns()
-        columns["v(xcore.lo2)"] = np.full_like(columns["time"], SUPPLY)
+    def post_figures(self, columns):
         with tempfile.TemporaryDirectory() as folder:
             self.write_lopath(folder, columns)
             result = subprocess.run([sys.executable, "-m", "mfe.post", "lopath", folder],
                                     cwd=ROOT, capture_output=True, text=True, timeout=60)
-        self.assertNotEqual(result.returncode, 0)
-        self.assertEqual(result.stdout, "")
-        self.assertIn("held high", result.stderr)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        return {name: float(value) for name, value in figures.items()}, result.stderr
+
+    def test_lopath_post_fails_on_a_held_phase(self):
+        columns = self.lopath_columns()
+        columns["v(xcore.lo2)"] = np.full_like(columns["time"], SUPPLY)
+        figures, messages = self.post_figures(columns)
+        self.assertAlmostEqual(figures["gap_ps"], -PERIOD / 4 * 1e12, delta=1.0)
+        self.assertIn("held high", messages)
+        self.assertNotIn("edge_ps", figures)
+
+    def test_lopath_post_fails_on_a_dead_phase(self):
+        columns = self.lopath_columns()
+        columns["v(xcore.lo1)"] = np.zeros_like(columns["time"])
+        figures, messages = self.post_figures(columns)
+        self.assertAlmostEqual(figures["gap_ps"], -PERIOD / 4 * 1e12, delta=1.0)
+        self.assertEqual(figures["window_pct"], 0.0)
+        self.assertIn("does not run", messages)
 
     def test_startup_figure(self):
         time = np.arange(0, 40e-9, 2e-12)
