@@ -40,7 +40,7 @@ def lo_pulses(run_folder, output):
         axes.plot(1e9 * time[shown], records.column(record, f"v(xcore.lo{index})")[shown],
                   label=f"lo{index}")
     finish(figure, axes, output / "lo_pulses_tt.png", "switch gate (V)",
-           "LO pulses at the switch gates, lopath testbench, tt, schematic")
+           "LO pulses at the switch gates, lopath testbench, tt, extracted core")
 
 
 def if_outputs(run_folder, output):
@@ -52,7 +52,7 @@ def if_outputs(run_folder, output):
         differential = records.column(record, "v(oip)") - records.column(record, "v(oin)")
         axes.plot(1e9 * time[shown], 1e3 * differential[shown], label=corner)
     finish(figure, axes, output / "if_output_corners.png", "I filter output (mV)",
-           "I output, -30 dBm at 3.5 GHz, frontend testbench, schematic")
+           "I output, -30 dBm at 3.5 GHz, frontend testbench, extracted core")
 
 
 def main(argv):

@@ -51,64 +51,94 @@ The IP ports are listed below.
 
 ## 2. Results
 
-Every figure below comes from one sign-off run, `signoff run signoff/mixer.toml` on commit
-d9bb910, in which every block was simulated as its schematic (SPICE netlist with the PDK's
-junction areas and estimated wire loads). No layout is extracted yet and no figure comes from
-the model. The table gives each locked row with its limit and its worst value over the corners
-that the row names.
+Every figure below comes from one sign-off run, `.ci/run` on a clean clone of commit
+bcd4fd6 with an empty HOME. The switch-and-driver core (mfe_core) was simulated from its
+layout, extracted for capacitance with its fingers merged. Every other block was simulated as
+its schematic (SPICE netlist with the PDK's junction areas and estimated wire loads with their
+resistance). No figure comes from the model. The table gives each locked row with its limit
+and its worst value over the corners that the row names.
 
 | Row | Limit | Worst value | Corner | From | Status |
 |---|---|---|---|---|---|
-| conv_loss | at most 10 dB | 11.71 dB (9.79 dB at tt) | ss_cold | schematic | open |
-| s11 | at most -8 dB | -11.32 dB | ss_cold | schematic | met |
-| s11_vs_resistors | at most 1.5 dB | 1.29 dB | tt | schematic | met |
-| blocker_130m | at least -10 dBm | -2.65 dBm | ss_cold | schematic | met |
+| conv_loss | at most 10 dB | 10.34 dB (9.99 dB at ss_hot, 9.53 dB at tt) | ss_cold | extracted core | open |
+| s11 | at most -8 dB | -11.55 dB | ff_cold | extracted core | met |
+| s11_vs_resistors | at most 1.5 dB | 0.94 dB | tt | extracted core | met |
+| blocker_130m | at least -10 dBm | -2.34 dBm (0.06 dBm at ss_cold, above 5.6 dBm at ss_hot) | tt | extracted core | met |
 | nf_85c | at most 11 dB | not measured | | model, not built | open |
-| lo_power | at most 24 mW | 18.71 mW | tt | schematic | met |
-| blocker_65m (stretch) | at least -8 dBm | 0.70 dBm | tt | schematic | met |
-| quadrature_typical | at least 25 dB | 36.13 dB | tt | schematic | met |
-| quadrature | at least 25 dB | 36.13 dB | tt | schematic | met |
-| lo_gap | at least 0 ps | 10.29 ps | ff_cold | schematic | met |
-| lo_gap_mismatch | at least 0 ps | 4.69 ps | tt, sample 26 of 30 | schematic | met |
-| startup | at most 50 ns | 28.25 ns | ss_hot | schematic | met |
+| lo_power | at most 24 mW | 18.29 mW | tt | extracted core | met |
+| blocker_65m (stretch) | at least -8 dBm | 1.51 dBm | tt | extracted core | met |
+| quadrature_typical | at least 25 dB | 69.8 dB | tt | extracted core | met |
+| quadrature | at least 25 dB | 53.6 dB | ff_cold | extracted core | met |
+| lo_gap | at least 0 ps | 7.99 ps (8.96 ps at tt, 14.16 ps at ss_cold) | ff_cold | extracted core | met |
+| lo_gap_mismatch | at least 0 ps | 2.12 ps | tt, sample 18 of 30 | extracted core | met |
+| startup | at most 50 ns | 28.35 ns | ss_hot | extracted core | met |
 | model_agreement | at most 1 dB | not measured | | model, not built | open |
 | ctrl_bench, ctrl_reset | 0 | not measured | | logic, not built | open |
 | ctrl_route, ctrl_setup_slack, ctrl_hold_slack | 0, 0 ns, 0 ns | not measured | | logic, not built | open |
 
-The project adds its own rows, from the design review, in the same run.
+The project adds its own rows, from the design reviews, in the same run.
 
 | Row | Limit | Worst value | Corner | From | Status |
 |---|---|---|---|---|---|
-| r_sw_window | 5.5 to 9 ohm | 6.39 to 8.10 ohm (7.11 ohm at tt) | ff_cold, ss_cold | schematic | met |
-| r_sw_vddlo_low | 5.5 to 9 ohm | 6.62 to 8.23 ohm | ff_cold, ss_cold | schematic | met |
-| r_sw_vddlo_high | 5.5 to 9 ohm | 6.29 to 7.67 ohm | ff_cold, ss_cold | schematic | met |
-| conv_loss_supplies_apart | at most 10 dB | 11.75 dB | ss_cold, vdd 0.12 V above vddlo | schematic | open |
+| r_sw_window | 5.5 to 9 ohm | 6.11 to 7.69 ohm | ff_cold, ss_cold | schematic | met |
+| r_sw_vddlo_low | 5.5 to 9 ohm | 6.33 to 7.81 ohm | ff_cold, ss_cold | schematic | met |
+| r_sw_vddlo_high | 5.5 to 9 ohm | 6.02 to 7.28 ohm | ff_cold, ss_cold | schematic | met |
+| conv_loss_supplies_apart | at most 10 dB | 10.37 dB | ss_cold, vdd 0.12 V above vddlo | extracted core | open |
+| lo_window | at least 20.5% | 19.10% (20.44% at ss_hot, 21.30% at tt, 21.96% at ff_cold) | ss_cold | extracted core | open |
+| lo_gap_mismatch_ff | at least 0 ps | 3.03 ps | ff_cold, sample 18 of 30 | extracted core | met |
 
 The figures of the frontend testbench at each corner, from the same run, are listed below.
 
-| Corner | Trim code | conv_loss_db | s11_db | iq_irr_db | lo_power_mw |
-|---|---|---|---|---|---|
-| tt | 16 | 9.79 | -14.71 | 36.13 | 18.71 |
-| ss_hot | 8 | 11.17 | -12.76 | 36.74 | 13.45 |
-| ss_cold | 8 | 11.71 | -11.32 | 36.52 | 12.92 |
-| ff_cold | 25 | 9.32 | -14.26 | 37.44 | 24.02 |
+| Corner | Trim code | conv_loss_db | s11_db | iq_irr_db | lo_power_mw | vddlo_ripple_mv |
+|---|---|---|---|---|---|---|
+| tt | 16 | 9.53 | -11.98 | 69.8 | 18.29 | 1.30 |
+| ss_hot | 10 | 9.99 | -12.06 | 60.3 | 14.36 | 0.50 |
+| ss_cold | 10 | 10.34 | -11.85 | 59.0 | 13.81 | 0.48 |
+| ff_cold | 24 | 9.23 | -11.55 | 53.6 | 23.24 | 2.62 |
 
-Conversion loss misses its limit at ss_hot and ss_cold because the LO pulses shrink from
-22.8% of the period at tt to 18.2% at 1.08 V, as the note "Conversion loss at the slow
-corners" in doc/failures explains with the variants tried. Every open item is listed with its reason in `signoff/pending`, which CI prints.
-The planted fault (one AND gate wired to I&Q in place of I&Qb) is caught by lo_gap.
+At ss_hot the blocker search reached 5.6 dBm in its four levels without 1 dB of
+desensitization (0.82 dB at 2 dBm, -0.28 dB at 5.6 dBm), so its figure is a lower bound.
+
+Conversion loss misses its limit at ss_cold by 0.34 dB and meets it at ss_hot by 0.01 dB. At
+1.08 V and -20 C the switch gates stay above their conduction level for 19.1% of the LO
+period against 21.3% at tt, because the gap that the 30-sample mismatch needs at tt grows
+with the gate delays and the edges are 27 ps. The note "Conversion loss at the slow corners"
+in doc/failures holds the three attempts. Every open item is listed with its reason in
+`signoff/pending`, which CI prints. The planted circuit fault (one AND gate wired to I&Q in
+place of I&Qb, in the schematic and the layout alike) is caught by lo_gap, and the layout
+fault (a dropped via in the core) by the core's LVS.
+
+The core's own wiring resistance is not in the extraction. It was estimated from the drawn
+layout at 0.03 to 0.30 ohm from the rf pin and to the IF pins per switch, and about 5 ohm along
+each gate line, as the note "Simulation cost of the extracted core" explains.
 
 The LO pulses at the switch gates and the I output at every corner are plotted below. Both
-plots are made from the same run by `python3 -m mfe.plots build/signoff/mixer/spec doc/plots`.
+plots are made from the same run by `python3 -m mfe.plots build/signoff/mixer/spec doc/plots`
+(which needs matplotlib). The layout of the core is drawn by `make plots-layout`.
 
 ![LO pulses at tt](doc/plots/lo_pulses_tt.png)
 
 ![I output at every corner](doc/plots/if_output_corners.png)
 
-That run took 17.6 minutes on 8 cores and 89 CPU minutes. Its longest simulation, blocker65
-at tt, took 14 minutes. CI itself (`.ci/run` on a clean clone of commit a8a8e4b, with an empty
-HOME) took 15.9 minutes on 8 cores and 77 CPU minutes, ended with `SIGNOFF OPEN` and exit 0,
-and gave the same figures.
+![Layout of the core](doc/plots/core_layout.png)
+
+That run (`.ci/run`, which calls `make test`) took 35.6 minutes on 8 cores and 229 CPU
+minutes, ended with `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the front end, and
+exited with 0. It is over the 150 CPU minutes that the plan allows, mostly because the windows
+now start at 100 ns and two rows run 30 mismatch samples each. The cost of each testbench in
+that run, in minutes of wall time on a loaded machine, is listed below.
+
+| Testbench | Runs | Minutes in all | Longest run (minutes) |
+|---|---|---|---|
+| blocker | 3 | 53.8 | 21.6 (ss_hot, four levels and the reference) |
+| blocker65 | 1 | 12.7 | 12.7 |
+| frontend | 5 | 27.5 | 6.6 |
+| match | 1 | 12.3 | 12.3 |
+| lopath | 53 | 60.5 | 1.7 |
+| startup | 4 | 7.5 | 2.1 |
+| core (signoff/core.toml, Magic's extraction with every finger) | 3 | 9.9 | 3.4 |
+
+The blocker search at ss_hot is over the 20-minute longest run that the plan allows.
 
 ## 3. Use
 
@@ -120,7 +150,7 @@ The project needs these tools, which the CI machine has installed:
 | ngspice 45 | every simulation, with the OSDI models of the PDK |
 | KLayout 0.30 | the layout script of the core and its picture |
 | IHP SG13G2 PDK under `$PDK_ROOT` | sg13_lv devices, rhigh, cap_cmim and the PCells of the core |
-| Python 3.11 with NumPy 2 | the measurements that turn records into figures |
+| Python 3.11 with NumPy 2 | the measurements that turn records into figures (matplotlib too for `mfe.plots`, which CI does not run) |
 
 The make targets are listed below.
 
