@@ -169,7 +169,7 @@ The table below gives each finding with the test or run that now covers it.
      - optimistic conv_loss at every corner
      - 200 pF of cap_cmim on vddlo and 20 pF on vdd in mfe_top; the frontend testbench
        feeds vddlo through 1 nH and 0.2 ohm
-     - frontend prints vddlo_ripple_mv at every corner (present, 0.5 to 1.3 mV);
+     - frontend prints vddlo_ripple_mv at every corner (present, 0.5 to 2.6 mV);
        tests/test_supply.py (present)
 
 The lesser points were handled as follows. The trim search fails the run on an end code or
@@ -199,7 +199,7 @@ specification and the plan. The table below gives each finding with its test or 
        as alternatives, but none of them alone reaches a 20% window at ss_cold.
      - blocks conv_loss at the slow corners
      - Both were done together: the gap moves by 5 ps between tt and ss_cold instead of
-       23 ps, and the converters were split against mismatch. The edges are 27.5 ps at
+       23 ps, and the converters were split against mismatch. The edges are 27 ps at
        ss_cold on the extracted core, not the 11 ps of edge loss that the plan aimed at.
      - lopath window_pct and gap_ps at every corner (present); lo_gap_mismatch at tt and
        the project's row lo_gap_mismatch_ff at ff_cold (present)

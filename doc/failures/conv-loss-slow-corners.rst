@@ -123,6 +123,8 @@ common-mode bound at 7.3 GHz (note "Coil of 12 nH breaks the common-mode bound")
      - -10.85
 
 Each figure comes from signoff sim signoff/mixer.toml frontend or lopath at ss_cold, with
-the core extracted from its layout and its fingers merged. conv_loss stays open at ss_hot and
+the core extracted from its layout and its fingers merged. The sign-off run of commit bcd4fd6,
+with the RF trunk redrawn away from the IF lines and the replica at 1.02 um, gave 10.34 dB and
+S11 of -11.85 dB at ss_cold with a window of 19.1%, and 9.99 dB at ss_hot with 20.4%. conv_loss stays open at ss_hot and
 ss_cold after these three attempts. Closing it needs about 1.5% more conduction window at
 ss_cold, which the driver power at tt (24 mW) and the gap spread under mismatch do not leave.

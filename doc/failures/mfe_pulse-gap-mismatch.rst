@@ -24,7 +24,8 @@ pulse block alone gave no change, so the converters set most of the spread.
 Every converter device is two devices of the former size in parallel, which gave 2.1 to
 3.4 ps per pair for 0.75 mW more at tt. The pulse drivers are sized for a nominal gap of
 about 9 ps at tt and 8 ps at ff_cold on the extracted core, and a row of the project runs
-the 30 samples at ff_cold, the corner with the least nominal gap.
+the 30 samples at ff_cold, the corner with the least nominal gap. The sign-off run of commit
+bcd4fd6 gave a least gap of 2.12 ps over the 30 samples at tt and 3.03 ps at ff_cold.
 
 4. Run
 ------
