@@ -22,10 +22,11 @@ removes.
 3. Fix
 ------
 Every window starts at 100 ns: the frontend window from 100 to 110 ns, both match runs on
-the same window, and the blocker reference and levels from 100 to 200 ns. The reference and
-the levels of each search share one window, so the settling that is left cancels in the
-desensitization. The 65 MHz search takes a four-term Blackman-Harris window over its 100 ns,
-because the two IF tones lie 6.5 bins apart there and a coherent window would need 200 ns.
+the same window, and the blocker reference and levels from 100 to 150 ns at 130 MHz and to
+200 ns at 65 MHz. The reference and the levels of each search share one window, so the
+settling that is left cancels in the desensitization. Both searches take a four-term
+Blackman-Harris window, because the two IF tones then lie 6.5 bins apart, outside its 4-bin
+main lobe, where coherent windows would need 100 and 200 ns.
 
 4. Run
 ------
