@@ -46,9 +46,11 @@ too, to build/crossings/summary.txt.
 2. Results
 ==========
 
-The table below gives the figures of ``make crossings`` on the design of this revision, with
-the core simulated from its extraction (fingers merged) and every other block from its
-schematic. Every testbench ran at every crossing.
+The table below gives the figures of ``make crossings`` run on commit fc9f80b, with the
+testbench and measurement repairs of commit aea6129 already in the working tree. The circuit
+is the one of the sign-off run in the README. The core was simulated from its extraction
+(fingers merged) and every other block from its schematic. Every testbench ran at every
+crossing.
 
 .. list-table::
    :header-rows: 1

@@ -83,7 +83,8 @@ def check_four_running(time, phases, level):
 
     A phase held high is reported as an overlap with both of its neighbours,
     a phase that stays low or pulses below level as not running, and a phase
-    that stops part way as a pause. Each raises PulseError.
+    that stops part way as a pause. Each raises PhaseNotRunning, and a
+    garbled record raises PulseError.
     """
     time = np.asarray(time, dtype=float)
     if len(phases) != 4:
