@@ -45,6 +45,30 @@ def read(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
+def read_complex(path):
+    """Columns of a wrdata record of complex vectors, real and imaginary side by side."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise RecordError(f"{path}: no rows")
+    names = lines[0]
+    if names[0] != "frequency" or len(names) % 2 != 1 or any(
+            names[index] != names[index + 1] for index in range(1, len(names), 2)):
+        raise RecordError(f"{path}: header is not frequency and real-imaginary pairs")
+    try:
+        table = np.array([[float(field) for field in fields] for fields in lines[1:]])
+    except ValueError:
+        raise RecordError(f"{path}: not a number") from None
+    if table.ndim != 2 or table.shape[1] != len(names) or not np.all(np.isfinite(table)):
+        raise RecordError(f"{path}: rows of unequal length or values not finite")
+    columns = {"frequency": table[:, 0]}
+    for index in range(1, len(names), 2):
+        columns[names[index]] = table[:, index] + 1j * table[:, index + 1]
+    return columns
+
+
 def column(record, name):
     """One named column, with a clear failure where the bench did not save it."""
     try:
