@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mfe import bench_frontend, model, records
+from mfe import bench_frontend, model, pulses, records
 from mfe.records import RecordError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +25,7 @@ LO_HZ = 1.9e9
 IF_HZ = 1.6e9
 HARMONICS = 30
 BAND_RF_HZ = tuple(2.5e9 + 0.2e9 * step for step in range(11))
+GATE_PEAK_LEAST_PCT = 90
 NOISE_CHECK_LIMITS = (0.8, 1.25)
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
@@ -207,20 +208,28 @@ def output_noise_ratio(folder, sweeps, matrices, kelvin, if_hz):
 # ----------------------------------------------------------------------------
 # LO path
 # ----------------------------------------------------------------------------
-def conductances(folder):
+def conductances(folder, lo_hz):
     """Switch conductance waveforms and R_sw from the lopath records."""
-    pulses = records.read(folder / "lopath.txt")
+    record = records.read(folder / "lopath.txt")
     sweep = records.read(folder / "ron.txt")
-    time = records.column(pulses, "time")
-    common = records.column(pulses, "v(vcm)")
+    time = records.column(record, "time")
+    common = records.column(record, "v(vcm)")
+    gates = [records.column(record, f"v(xcore.lo{path})") for path in range(model.PATHS)]
+
+    # The model needs a running LO at the frequency it solves for.
+    supply = np.mean(records.column(record, "v(vddlo)"))
+    period = pulses.check_four_running(time, gates, supply / 2)
+    if abs(period * lo_hz - 1) > 0.01:
+        raise BenchError(f"the LO runs at {1e-9 / period:.3f} GHz, not {lo_hz / 1e9:.3f} GHz")
+
     gate_source = records.column(sweep, "gate_source")
     resistance = records.column(sweep, "ron")
-    waveforms = [model.switch_conductance(records.column(pulses, f"v(xcore.lo{path})") - common,
-                                          gate_source, resistance)
-                 for path in range(model.PATHS)]
-    on_level = np.mean(records.column(pulses, "v(vddlo)")) - np.mean(common)
+    waveforms = [model.switch_conductance(gate - common, gate_source, resistance)
+                 for gate in gates]
+    on_level = supply - np.mean(common)
     r_sw = 1 / model.switch_conductance([on_level], gate_source, resistance)[0]
-    return time, waveforms, r_sw
+    peak_pct = 100 * min(gate.max() for gate in gates) / supply
+    return time, waveforms, r_sw, peak_pct
 
 
 def lopath_deck(lo_hz):
@@ -243,7 +252,7 @@ def simulate(folder, rf_hz=bench_frontend.RF_HZ, lo_hz=LO_HZ):
     """LO path and network at the corner, and the model solved from them."""
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     run(folder / "lopath", lopath_deck(lo_hz))
-    time, waveforms, r_sw = conductances(folder / "lopath")
+    time, waveforms, r_sw, peak_pct = conductances(folder / "lopath", lo_hz)
 
     if_hz = rf_hz - lo_hz
     sweeps = frequency_sweeps(rf_hz, lo_hz, HARMONICS)
@@ -269,6 +278,7 @@ def simulate(folder, rf_hz=bench_frontend.RF_HZ, lo_hz=LO_HZ):
     figures = {
         "trim_code": printed(log, "trim_code"),
         "r_sw_ohm": r_sw,
+        "gate_peak_pct": peak_pct,
         "gamma1": gamma[orders == 1][0],
         "model_conv_loss_db": solution.conversion_loss_db(),
         "model_s11_db": solution.s11_db(),
@@ -312,9 +322,14 @@ def bench_band(folder):
             lines.append(f"{rf_hz / 1e9:.1f} {lo_hz / 1e9:.1f} nan nan nan nan "
                          f"failed: {str(error).splitlines()[0]}")
             continue
+        # Pulses that no longer reach the supply mean the LO path is out of its band.
+        status = "ok"
+        if figures["gate_peak_pct"] < GATE_PEAK_LEAST_PCT:
+            failures += 1
+            status = f"failed: gates peak at {figures['gate_peak_pct']:.0f}% of vddlo"
         lines.append(f"{rf_hz / 1e9:.1f} {lo_hz / 1e9:.1f} {figures['model_conv_loss_db']:.3f} "
                      f"{figures['model_s11_db']:.3f} {figures['nf_db']:.3f} "
-                     f"{figures['trim_code']:.0f} ok")
+                     f"{figures['trim_code']:.0f} {status}")
     (folder / "band.txt").write_text("\n".join(lines) + "\n")
     return {"band_points": len(BAND_RF_HZ), "band_failures": failures}
 
