@@ -406,6 +406,117 @@ The benches noise and model run the model at 85 C and at the corner's own temper
 model bench also runs the frontend transient at the corner and prints the absolute difference
 of the two conversion losses, gain_error_db.
 
+5.3 Records over the RF band
+----------------------------
+
+The model gives the records that are too long for CI. ``make band`` runs the model at each
+sign-off corner for RF from 2.5 to 4.5 GHz in steps of 0.2 GHz, with the LO at RF less 1.6 GHz
+and the corner's trim code, and at the corner's own temperature. Each point is an LO path run
+at that LO frequency and a network run, about 80 s. A point fails when the four phases do not
+run at the LO frequency or when the gates peak below 90% of vddlo, and its row keeps the
+reason. The table below gives conversion loss (dB), S11 (dB) and noise figure (dB) from the run
+of commit b12eec2, model fed by the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 19 19 19 19
+
+   * - RF (GHz)
+     - LO (GHz)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 2.5
+     - 0.9
+     - 9.04 / -9.2 / 8.95
+     - 9.30 / -9.8 / 9.76
+     - 9.40 / -10.0 / 8.79
+     - 8.88 / -8.7 / 8.29
+   * - 2.7
+     - 1.1
+     - 9.31 / -9.1 / 9.19
+     - 9.57 / -9.6 / 10.00
+     - 9.64 / -9.7 / 8.98
+     - 9.14 / -8.7 / 8.51
+   * - 2.9
+     - 1.3
+     - 9.40 / -9.6 / 9.29
+     - 9.64 / -10.1 / 10.10
+     - 9.71 / -10.3 / 9.05
+     - 9.23 / -9.0 / 8.60
+   * - 3.1
+     - 1.5
+     - 9.71 / -8.3 / 9.38
+     - 9.87 / -8.6 / 10.17
+     - 9.91 / -8.7 / 9.03
+     - 9.67 / -8.0 / 8.76
+   * - 3.3
+     - 1.7
+     - 9.62 / -15.8 / 9.42
+     - 9.91 / -15.8 / 10.32
+     - 10.07 / -15.9 / 9.27
+     - 9.45 / -15.0 / 8.67
+   * - 3.5
+     - 1.9
+     - 9.39 / -12.7 / 9.32
+     - 9.83 / -12.8 / 10.33
+     - 10.10 / -12.7 / 9.46
+     - 9.11 / -12.0 / 8.52
+   * - 3.7
+     - 2.1
+     - 9.39 / -11.9 / 9.35
+     - 9.98 / -11.5 / 10.50
+     - 10.65 / -10.2 / 10.01
+     - 9.15 / -11.8 / 8.60
+   * - 3.9
+     - 2.3
+     - 9.46 / -13.2 / 9.43
+     - 10.45 / -10.7 / 10.97
+     - LO out of band
+     - 9.26 / -13.9 / 8.72
+   * - 4.1
+     - 2.5
+     - 9.75 / -13.9 / 9.73
+     - LO out of band
+     - LO out of band
+     - 9.60 / -14.7 / 9.06
+   * - 4.3
+     - 2.7
+     - 10.62 / -10.0 / 10.59
+     - LO out of band
+     - LO out of band
+     - 10.38 / -10.0 / 9.83
+   * - 4.5
+     - 2.9
+     - 11.46 / -6.9 / 11.41
+     - LO out of band
+     - LO out of band
+     - 10.86 / -7.3 / 10.29
+
+The LO path reaches 2.9 GHz at tt and ff_cold, 2.3 GHz at ss_hot and 2.1 GHz at ss_cold. Above
+that the divider and the pulse gates no longer give full pulses: at ss_hot the gates peak at
+83% of vddlo at 2.5 GHz and one phase is held high from 2.7 GHz, and at ss_cold the gates peak
+at 55% of vddlo at 2.3 GHz and one phase stays low from 2.5 GHz. The band that holds at every
+corner is therefore 2.5 to 3.7 GHz RF. Within it the model's loss stays under 10 dB at tt and
+ff_cold and passes 10 dB at ss_cold from 3.3 GHz (10.65 dB at 3.7 GHz). At 3.5 GHz the model
+reads 0.12 to 0.24 dB below the transistors (section 5.2). S11 is worst at 3.1 GHz (-8.0 dB at
+ff_cold), where the n = 2 alias falls at 0.1 GHz, below the 0.3 GHz for which the centre-tap
+decoupling is sized.
+
+.. figure:: plots/model_band_loss.png
+
+   Conversion loss against RF frequency, model, ``make band`` at commit b12eec2.
+
+.. figure:: plots/model_band_s11.png
+
+   S11 against RF frequency, model, ``make band`` at commit b12eec2.
+
+.. figure:: plots/model_band_nf.png
+
+   SSB noise figure against RF frequency at the corner's temperature, model, ``make band`` at
+   commit b12eec2.
+
 6. Views
 ========
 

@@ -24,7 +24,7 @@ ckp/ckn ─┤├─ CML buffer ─ CML ÷2 ─ CML-to-CMOS (I, Ib, Q, Qb) ─ A
 replica bias ─ vcm (one switch Vgs below vddlo), nbias
 ```
 
-The cells are listed in the table below. Each is one hand-written SPICE file in `spice/`.
+The cells are listed in the table below. Each analog cell is one SPICE file in `spice/`.
 
 | Cell | Function |
 |---|---|
@@ -36,6 +36,7 @@ The cells are listed in the table below. Each is one hand-written SPICE file in 
 | mfe_coil | lumped model of the centre-tapped coil, the one non-kit element |
 | mfe_core | parent of mfe_switch and mfe_pulse, drawn by `layout/core.py` and simulated from its extraction |
 | mfe_top | the whole IP with DC blocks, vcm feeds, supply decoupling and resistive wire loads |
+| mfe_ctrl | 3-wire serial register that holds the trim code, reset to 16, in SystemVerilog (`logic/`), synthesised apart |
 
 The IP ports are listed below.
 
@@ -48,6 +49,11 @@ The IP ports are listed below.
 | vdd | supply | bias and cap-bank switches, 1.08 to 1.32 V |
 | vddlo | supply | LO path from the divider to the drivers, 1.08 to 1.32 V |
 | vss | ground | |
+
+The datasheet in `doc/datasheet.rst` gives the operating conditions, the pins with their
+electrical data, the trim procedure and the trim register, every result with its source, the
+harmonic-gain model and its records over the RF band, the views of the IP and how to use it in
+an own ngspice deck.
 
 ## 2. Results
 
@@ -149,20 +155,29 @@ The project needs these tools, which the CI machine has installed:
 | `signoff` | the sign-off command; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
 | ngspice 45 | every simulation, with the OSDI models of the PDK |
 | KLayout 0.30 | the layout script of the core and its picture |
-| IHP SG13G2 PDK under `$PDK_ROOT` | sg13_lv devices, rhigh, cap_cmim and the PCells of the core |
-| Python 3.11 with NumPy 2 | the measurements that turn records into figures (matplotlib too for `mfe.plots`, which CI does not run) |
+| IHP SG13G2 PDK under `$PDK_ROOT` | sg13_lv devices, rhigh, cap_cmim, the PCells of the core and the standard cells of the register |
+| Icarus Verilog 13 | the testbench and the reset test of the trim register |
+| Yosys, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` | synthesis, placement, routing and timing of the trim register |
+| Python 3.11 with NumPy 2 | the measurements and the model (`.ci/run` installs NumPy) |
+| matplotlib | the plots of `make plots`, which CI does not run, so CI does not install it |
 
-The make targets are listed below.
+`make help` lists every make target. They are listed below as well.
 
 | Command | What it does |
 |---|---|
-| `make test` | the unit tests of the measurements, then the core's layout and extraction and `signoff run` on every configuration in `signoff/` |
+| `make test` | the unit tests, then the core's layout and extraction and `signoff run` on every configuration in `signoff/` |
+| `make unit` | the unit tests alone |
+| `make signoff` | the core's extraction and `signoff run` on every configuration |
 | `make sim` | the frontend testbench at tt, with its figures |
 | `make gds` | the layout of the core, `build/gds/mfe_core.gds` |
 | `make extract` | the layout check and extraction of the core, and its netlist with merged fingers |
 | `make crossings` | each block's shortest testbench at the four corner crossings (results in doc/crossings.rst) |
+| `make band` | the model's loss, S11 and noise figure from 2.5 to 4.5 GHz RF at the four corners, failures kept |
+| `make plots` | the datasheet plots from the last full sign-off run and the band records (needs matplotlib) |
 | `make plots-layout` | the picture of the core in doc/plots |
 | `make lopath`, `make startup`, `make tank` | one testbench at tt |
+| `make clean` | removes `build/` |
+| `make help` | the list of targets |
 
 `.ci/run` installs what CI uses, calls `make test` and prints `signoff/pending`, the list
 of what is not met yet.
@@ -171,11 +186,13 @@ of what is not met yet.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | the cells and their parents |
+| `spice/` | the cells, their parents and `mfe.inc`, the include file for a user's own deck |
 | `layout/` | the layout script of the core and the script of its picture |
+| `logic/` | the trim register in SystemVerilog, its Icarus testbenches and its OpenROAD flow script |
 | `crossings/` | the configuration of the corner crossings |
+| `sweeps/` | the configuration of the model's band records |
 | `benches/` | ngspice testbenches, the acoustic filter model and the shared trim search |
-| `mfe/` | Python measurements that turn simulation records into figures |
+| `mfe/` | Python measurements, the harmonic-gain model and the datasheet generator |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and notes on design failures |
+| `doc/` | the datasheet, the design review, the crossings and notes on design failures |
