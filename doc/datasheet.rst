@@ -193,7 +193,7 @@ The pins of mfe_top and their electrical data are listed below.
      -
 
 The DC levels and supply currents below are given with the run that measured them. The
-user-deck test of section 7 ran on the cells of commit fec8710 with ngspice 45, every cell
+user-deck test of section 7 ran on the cells of commit 46bdce1 with ngspice 45, every cell
 from its schematic, at tt, 1.2 V and 27 C, with the clock pins held at 0 V and trim code 16.
 
 .. list-table::
@@ -215,7 +215,7 @@ from its schematic, at tt, 1.2 V and 27 C, with the clock pins held at 0 V and t
    * - vddlo current, 3.8 GHz clock
      - 15.2 mA
      - lo_power of 18.29 mW at 1.2 V, frontend testbench at tt, sign-off run of commit
-       bcd4fd6, extracted core
+       46bdce1, extracted core
 
 4. Trim procedure
 =================
@@ -242,7 +242,7 @@ into its load, and is driven by a differential AC current. The search then proce
    neighbouring code.
 
 A sweep over a wide band is avoided because the filter ripple adds zero crossings of its own in
-the passband. The codes found by the frontend testbench in the sign-off run of commit bcd4fd6
+the passband. The codes found by the frontend testbench in the sign-off run of commit 46bdce1
 (extracted core) are listed below.
 
 .. list-table::
@@ -405,6 +405,68 @@ noise.
 The benches noise and model run the model at 85 C and at the corner's own temperature. The
 model bench also runs the frontend transient at the corner and prints the absolute difference
 of the two conversion losses, gain_error_db.
+
+The figures of the model bench at each corner's own temperature, and the noise figure of the
+noise bench at 85 C, are listed below. They come from the sign-off run of commit 46bdce1, with
+the model fed by the extracted core and the transistor loss from the frontend transient with
+the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 10 14 14 14 14
+
+   * - Corner
+     - Trim code
+     - R_sw (ohm)
+     - gamma_1
+     - Loss, model (dB)
+     - Loss, transistors (dB)
+     - S11, model (dB)
+     - NF at 85 C (dB)
+   * - tt
+     - 16
+     - 6.46
+     - 0.126
+     - 9.39
+     - 9.53
+     - -12.7
+     - 9.85
+   * - ss_hot
+     - 10
+     - 7.32
+     - 0.103
+     - 9.83
+     - 9.99
+     - -12.8
+     - 10.33
+   * - ss_cold
+     - 10
+     - 7.21
+     - 0.097
+     - 10.10
+     - 10.34
+     - -12.7
+     - 10.33
+   * - ff_cold
+     - 24
+     - 5.86
+     - 0.143
+     - 9.11
+     - 9.23
+     - -12.0
+     - 9.59
+
+The model reads 0.12 to 0.24 dB less loss than the transistors, and 0.7 to 1.2 dB better S11
+than the frontend testbench (-11.55 to -12.06 dB). The model holds the switch capacitances of
+the off state at every instant, while an on switch also carries its channel charge, which is a
+likely part of both differences. At 85 C the network makes 58 to 64% of the output noise, the
+source 23 to 32% and the switches 10 to 13%. ss_hot and ss_cold give the same noise figure
+because the noise bench runs both at 85 C.
+
+The planted fault that leaves the coil centre taps without their 34 pF decoupling moved the
+model's noise figure at ss_hot from 10.33 dB to 18.4 dB (loss 18.2 dB) in one run of the noise
+bench on a patched copy, and the faults check of the same sign-off run found nf_85c failing on
+it.
 
 5.3 Records over the RF band
 ----------------------------
@@ -645,23 +707,23 @@ full sign-off run, and the layout picture by ``make plots-layout``.
 .. figure:: plots/lo_pulses_tt.png
 
    LO pulses at the switch gates at tt, lopath testbench, extracted core, sign-off run of
-   commit bcd4fd6.
+   commit 46bdce1.
 
 .. figure:: plots/lo_pulses_ss_cold.png
 
-   LO pulses at the switch gates at ss_cold, lopath testbench, extracted core, from the
-   sign-off run of the results in section 5.
+   LO pulses at the switch gates at ss_cold, lopath testbench, extracted core, sign-off run of
+   commit 46bdce1.
 
 .. figure:: plots/if_output_corners.png
 
    I filter output at every corner for -30 dBm at 3.5 GHz, frontend testbench, extracted
-   core, sign-off run of commit bcd4fd6.
+   core, sign-off run of commit 46bdce1.
 
 .. figure:: plots/blocker_desense.png
 
    Change of the small-tone gain against the blocker level at 130 MHz offset at tt, ss_hot and
    ss_cold, with the 1 dB desensitization line and the -10 dBm limit, blocker testbench,
-   extracted core, from the sign-off run of the results in section 5.
+   extracted core, sign-off run of commit 46bdce1.
 
 .. figure:: plots/core_layout.png
 

@@ -58,11 +58,13 @@ an own ngspice deck.
 ## 2. Results
 
 Every figure below comes from one sign-off run, `.ci/run` on a clean clone of commit
-bcd4fd6 with an empty HOME. The switch-and-driver core (mfe_core) was simulated from its
+46bdce1 with an empty HOME. The switch-and-driver core (mfe_core) was simulated from its
 layout, extracted for capacitance with its fingers merged. Every other block was simulated as
 its schematic (SPICE netlist with the PDK's junction areas and estimated wire loads with their
-resistance). No figure comes from the model. The table gives each locked row with its limit
-and its worst value over the corners that the row names.
+resistance). nf_85c comes from the harmonic-gain model fed by block simulations with the
+extracted core, and model_agreement compares that model with the frontend transient. The
+table gives each locked row with its limit and its worst value over the corners that the row
+names. The datasheet holds the same table, generated from the run's files.
 
 | Row | Limit | Worst value | Corner | From | Status |
 |---|---|---|---|---|---|
@@ -70,7 +72,7 @@ and its worst value over the corners that the row names.
 | s11 | at most -8 dB | -11.55 dB | ff_cold | extracted core | met |
 | s11_vs_resistors | at most 1.5 dB | 0.94 dB | tt | extracted core | met |
 | blocker_130m | at least -10 dBm | -2.34 dBm (0.06 dBm at ss_cold, above 5.6 dBm at ss_hot) | tt | extracted core | met |
-| nf_85c | at most 11 dB | not measured | | model, not built | open |
+| nf_85c | at most 11 dB | 10.33 dB (9.85 dB at tt, 9.59 dB at ff_cold) | ss_hot and ss_cold, both at 85 C | model | met |
 | lo_power | at most 24 mW | 18.29 mW | tt | extracted core | met |
 | blocker_65m (stretch) | at least -8 dBm | 1.51 dBm | tt | extracted core | met |
 | quadrature_typical | at least 25 dB | 69.8 dB | tt | extracted core | met |
@@ -78,9 +80,12 @@ and its worst value over the corners that the row names.
 | lo_gap | at least 0 ps | 7.99 ps (8.96 ps at tt, 14.16 ps at ss_cold) | ff_cold | extracted core | met |
 | lo_gap_mismatch | at least 0 ps | 2.12 ps | tt, sample 18 of 30 | extracted core | met |
 | startup | at most 50 ns | 28.35 ns | ss_hot | extracted core | met |
-| model_agreement | at most 1 dB | not measured | | model, not built | open |
-| ctrl_bench, ctrl_reset | 0 | not measured | | logic, not built | open |
-| ctrl_route, ctrl_setup_slack, ctrl_hold_slack | 0, 0 ns, 0 ns | not measured | | logic, not built | open |
+| model_agreement | at most 1 dB | 0.24 dB (0.16 dB at ss_hot, 0.14 dB at tt, 0.12 dB at ff_cold) | ss_cold | model against extracted core | met |
+| ctrl_bench | 0 failures | 0 of 3431 checks | | logic, Icarus | met |
+| ctrl_reset | 0 unknown outputs | 0 | | logic, Icarus | met |
+| ctrl_route | 0 violations | 0 | | logic, OpenROAD flow | met |
+| ctrl_setup_slack | at least 0 ns | 4.57 ns | slow and fast cell corners, 5% derate | logic, OpenROAD flow | met |
+| ctrl_hold_slack | at least 0 ns | 0.135 ns | slow and fast cell corners, 5% derate | logic, OpenROAD flow | met |
 
 The project adds its own rows, from the design reviews, in the same run.
 
@@ -110,41 +115,51 @@ Conversion loss misses its limit at ss_cold by 0.34 dB and meets it at ss_hot by
 period against 21.3% at tt, because the gap that the 30-sample mismatch needs at tt grows
 with the gate delays and the edges are 27 ps. The note "Conversion loss at the slow corners"
 in doc/failures holds the three attempts. Every open item is listed with its reason in
-`signoff/pending`, which CI prints. The planted circuit fault (one AND gate wired to I&Q in
-place of I&Qb, in the schematic and the layout alike) is caught by lo_gap, and the layout
-fault (a dropped via in the core) by the core's LVS.
+`signoff/pending`, which CI prints. The four planted faults are caught in the same run: one
+AND gate wired to I&Q in place of I&Qb (schematic and layout alike) by lo_gap, a dropped via
+in the core by the core's LVS, the coil centre taps left without their decoupling by nf_85c,
+and a reversed shift order of the trim register by ctrl_bench.
 
 The core's own wiring resistance is not in the extraction. It was estimated from the drawn
 layout at 0.03 to 0.30 ohm from the rf pin and to the IF pins per switch, and about 5 ohm along
 each gate line, as the note "Simulation cost of the extracted core" explains.
 
-The LO pulses at the switch gates and the I output at every corner are plotted below. Both
-plots are made from the same run by `python3 -m mfe.plots build/signoff/mixer/spec doc/plots`
-(which needs matplotlib). The layout of the core is drawn by `make plots-layout`.
+The LO pulses at the switch gates at tt and ss_cold, the I output at every corner and the
+blocker desensitization against blocker level are plotted below, from the same run, by
+`make plots` (which needs matplotlib). The model's records over the RF band and the layout of
+the core are in the datasheet.
 
 ![LO pulses at tt](doc/plots/lo_pulses_tt.png)
 
+![LO pulses at ss_cold](doc/plots/lo_pulses_ss_cold.png)
+
 ![I output at every corner](doc/plots/if_output_corners.png)
 
-![Layout of the core](doc/plots/core_layout.png)
+![Blocker desensitization](doc/plots/blocker_desense.png)
 
-That run (`.ci/run`, which calls `make test`) took 35.6 minutes on 8 cores and 229 CPU
+That run (`.ci/run`, which calls `make test`) took 45 minutes on 8 cores and 315 CPU
 minutes, ended with `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the front end, and
-exited with 0. It is over the 150 CPU minutes that the plan allows, mostly because the windows
-now start at 100 ns and two rows run 30 mismatch samples each. The cost of each testbench in
-that run, in minutes of wall time on a loaded machine, is listed below.
+exited with 0. It is over the 150 CPU minutes that the plan allows, because the windows start
+at 100 ns, two rows run 30 mismatch samples each, and the model bench runs its own frontend
+transient at every corner. The cost of each testbench in that run, in minutes of wall time on
+a machine loaded with about seven runs at once, is listed below.
 
 | Testbench | Runs | Minutes in all | Longest run (minutes) |
 |---|---|---|---|
-| blocker | 3 | 53.8 | 21.6 (ss_hot, four levels and the reference) |
-| blocker65 | 1 | 12.7 | 12.7 |
-| frontend | 5 | 27.5 | 6.6 |
-| match | 1 | 12.3 | 12.3 |
-| lopath | 53 | 60.5 | 1.7 |
-| startup | 4 | 7.5 | 2.1 |
-| core (signoff/core.toml, Magic's extraction with every finger) | 3 | 9.9 | 3.4 |
+| blocker | 3 | 63.3 | 26.5 (ss_hot, four levels and the reference) |
+| blocker65 | 1 | 28.7 | 28.7 |
+| frontend | 5 | 36.3 | 7.9 |
+| match | 1 | 14.9 | 14.9 |
+| lopath | 64 | 98.0 | 2.0 |
+| startup | 4 | 8.4 | 2.4 |
+| model | 4 | 35.7 | 10.2 |
+| noise | 4 | 7.0 | 2.0 |
+| ctrl_flow | 1 | 1.6 | 1.6 |
+| core (signoff/core.toml, Magic's extraction with every finger) | 3 | 9.9 | 3.3 |
 
-The blocker search at ss_hot is over the 20-minute longest run that the plan allows.
+The two blocker searches are over the 20-minute longest run that the plan allows. The same
+searches took 21.6 and 12.7 minutes in the run of bcd4fd6, on a less loaded machine, so each
+blocker bench allows 45 minutes before signoff stops it.
 
 ## 3. Use
 
