@@ -275,6 +275,7 @@ def simulate(folder, rf_hz=bench_frontend.RF_HZ, lo_hz=LO_HZ):
     orders = np.arange(-3, 4)
     shapes = [model.fourier_coefficients(time, g * r_sw, lo_hz, orders) for g in waveforms]
     gamma = model.harmonic_gain(shapes)
+    impedance = solution.input_impedance()
     figures = {
         "trim_code": printed(log, "trim_code"),
         "r_sw_ohm": r_sw,
@@ -282,8 +283,8 @@ def simulate(folder, rf_hz=bench_frontend.RF_HZ, lo_hz=LO_HZ):
         "gamma1": gamma[orders == 1][0],
         "model_conv_loss_db": solution.conversion_loss_db(),
         "model_s11_db": solution.s11_db(),
-        "zin_real_ohm": solution.input_impedance().real,
-        "zin_imag_ohm": solution.input_impedance().imag,
+        "zin_real_ohm": impedance.real,
+        "zin_imag_ohm": impedance.imag,
         "nf_db": solution.noise_figure_db(kelvin, checks["switch_noise_ratio"]),
     }
     total = sum(solution.noise_parts.values())

@@ -142,8 +142,8 @@ def _toeplitz(coefficients_by_order, harmonics):
 class Solution:
     """The front end solved at one RF and LO frequency."""
 
-    def __init__(self, matrices_by_hz, conductances, rf_hz, lo_hz, harmonics,
-                 source_ohm=50.0, load_ohm=200.0):
+    def __init__(self, matrices_by_hz, conductances, noise_coefficients, rf_hz, lo_hz,
+                 harmonics, source_ohm=50.0, load_ohm=200.0):
         self.rf_hz = rf_hz
         self.lo_hz = lo_hz
         self.harmonics = harmonics
@@ -154,6 +154,7 @@ class Solution:
         if len(conductances) != PATHS:
             raise ModelError(f"{len(conductances)} switch conductances, the model needs {PATHS}")
         self.conductances = conductances
+        self.noise_coefficients = noise_coefficients
         size = len(self.frequencies)
         self.size = size
         self.if_index = harmonics - 1
@@ -185,23 +186,17 @@ class Solution:
         self.current_to_output = np.linalg.solve(self.system.T, output)
         self.drive_to_output = self.current_to_output @ self.conductance
 
+        # switch currents of a unit source voltage at the RF
+        drive = np.zeros(size * PATHS, dtype=complex)
+        block = slice(self.rf_index * PATHS, (self.rf_index + 1) * PATHS)
+        drive[block] = self.across @ self.networks[self.rf_index][:, PIN]
+        self.signal_currents = np.linalg.solve(self.system, self.conductance @ drive)
+
     # signal ------------------------------------------------------------------
-    def switch_currents(self, drive_by_harmonic):
-        """Switch currents for open-circuit drives across the switches."""
-        return np.linalg.solve(self.system, self.conductance @ drive_by_harmonic)
-
-    def source_drive(self, harmonic):
-        """Drive across each switch from a unit source voltage at one harmonic."""
-        drive = np.zeros(self.size * PATHS, dtype=complex)
-        drive[harmonic * PATHS:(harmonic + 1) * PATHS] = \
-            self.across @ self.networks[harmonic][:, PIN]
-        return drive
-
     def output_gain(self, node=OUT_I):
         """Output at the IF per volt of source at the RF."""
-        currents = self.switch_currents(self.source_drive(self.rf_index))
         network = self.networks[self.if_index]
-        block = currents[self.if_index * PATHS:(self.if_index + 1) * PATHS]
+        block = self.signal_currents[self.if_index * PATHS:(self.if_index + 1) * PATHS]
         return network[node] @ self.incidence @ block
 
     def conversion_loss_db(self):
@@ -211,9 +206,8 @@ class Solution:
         return 10 * math.log10(available / delivered)
 
     def input_impedance(self):
-        currents = self.switch_currents(self.source_drive(self.rf_index))
         network = self.networks[self.rf_index]
-        block = currents[self.rf_index * PATHS:(self.rf_index + 1) * PATHS]
+        block = self.signal_currents[self.rf_index * PATHS:(self.rf_index + 1) * PATHS]
         pin = network[PIN] @ self.incidence @ block + network[PIN, PIN]
         current = (1.0 - pin) / self.source_ohm
         return pin / current
@@ -252,7 +246,7 @@ class Solution:
         """Output noise of the switch channels, current density 4kT g(t) times excess."""
         total = 0.0
         span = 2 * self.harmonics
-        for path, coefficients in enumerate(self.switch_noise_coefficients):
+        for path, coefficients in enumerate(self.noise_coefficients):
             weights = self.current_to_output[path::PATHS]
             for order in range(-span, span + 1):
                 shift = np.arange(-self.harmonics, self.harmonics + 1) - order
@@ -305,6 +299,4 @@ def solve(matrices_by_hz, conductance_waveforms, time, rf_hz, lo_hz, harmonics, 
                     for g in conductance_waveforms]
     roots = [periodic(fourier_coefficients(time, np.sqrt(np.clip(g, 0, None)), lo_hz, orders))
              for g in conductance_waveforms]
-    solution = Solution(matrices_by_hz, conductances, rf_hz, lo_hz, harmonics, **keywords)
-    solution.switch_noise_coefficients = roots
-    return solution
+    return Solution(matrices_by_hz, conductances, roots, rf_hz, lo_hz, harmonics, **keywords)

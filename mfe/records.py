@@ -18,10 +18,7 @@ class RecordError(ValueError):
 
 def read(path):
     """Return the columns of one wrdata file as a dict of arrays."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such record")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    path, lines = _split(path)
     if len(lines) < 3:
         raise RecordError(f"{path}: fewer than two rows")
 
@@ -29,8 +26,38 @@ def read(path):
     if any(_is_number(name) for name in names):
         raise RecordError(f"{path}: no header of vector names")
 
+    table = _rows(path, names, lines[1:])
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def read_complex(path):
+    """Columns of a wrdata record of complex vectors, real and imaginary side by side."""
+    path, lines = _split(path)
+    if len(lines) < 2:
+        raise RecordError(f"{path}: no rows")
+    names = lines[0]
+    if names[0] != "frequency" or len(names) % 2 != 1 or any(
+            names[index] != names[index + 1] for index in range(1, len(names), 2)):
+        raise RecordError(f"{path}: header is not frequency and real-imaginary pairs")
+
+    table = _rows(path, names, lines[1:])
+    columns = {"frequency": table[:, 0]}
+    for index in range(1, len(names), 2):
+        columns[names[index]] = table[:, index] + 1j * table[:, index + 1]
+    return columns
+
+
+def _split(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    return path, [line.split() for line in path.read_text().splitlines() if line.strip()]
+
+
+def _rows(path, names, lines):
+    """Rows under the header as one array, every field a finite number."""
     rows = []
-    for number, fields in enumerate(lines[1:], start=2):
+    for number, fields in enumerate(lines, start=2):
         if len(fields) != len(names):
             raise RecordError(f"{path}:{number}: {len(fields)} fields, {len(names)} names")
         try:
@@ -40,33 +67,7 @@ def read(path):
         if not all(math.isfinite(value) for value in values):
             raise RecordError(f"{path}:{number}: value not finite")
         rows.append(values)
-
-    table = np.array(rows)
-    return {name: table[:, index] for index, name in enumerate(names)}
-
-
-def read_complex(path):
-    """Columns of a wrdata record of complex vectors, real and imaginary side by side."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such record")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise RecordError(f"{path}: no rows")
-    names = lines[0]
-    if names[0] != "frequency" or len(names) % 2 != 1 or any(
-            names[index] != names[index + 1] for index in range(1, len(names), 2)):
-        raise RecordError(f"{path}: header is not frequency and real-imaginary pairs")
-    try:
-        table = np.array([[float(field) for field in fields] for fields in lines[1:]])
-    except ValueError:
-        raise RecordError(f"{path}: not a number") from None
-    if table.ndim != 2 or table.shape[1] != len(names) or not np.all(np.isfinite(table)):
-        raise RecordError(f"{path}: rows of unequal length or values not finite")
-    columns = {"frequency": table[:, 0]}
-    for index in range(1, len(names), 2):
-        columns[names[index]] = table[:, index] + 1j * table[:, index + 1]
-    return columns
+    return np.array(rows)
 
 
 def column(record, name):
