@@ -4,10 +4,9 @@ Switch noise check read nine times the thermal noise
 1. Failure
 ----------
 The model's network deck checks each noise source against the thermal noise of its own
-impedance before the model uses it. On the first network run at tt, on the schematic cells and the extracted core, the switch
-check read 8.9 times
-4kT g of the on switch at 1.6 GHz, while the rhigh feed, the coil and the network at the I
-output all read 1.00.
+impedance before the model uses it. On the first network run at tt, on the schematic cells and
+the extracted core, the switch check read 8.9 times 4kT g of the on switch at 1.6 GHz, while
+the rhigh feed, the coil and the network at the I output all read 1.00.
 
 2. Cause
 --------
