@@ -128,3 +128,57 @@ with the RF trunk redrawn away from the IF lines and the replica at 1.02 um, gav
 S11 of -11.85 dB at ss_cold with a window of 19.1%, and 9.99 dB at ss_hot with 20.4%. conv_loss stays open at ss_hot and
 ss_cold after these three attempts. Closing it needs about 1.5% more conduction window at
 ss_cold, which the driver power at tt (24 mW) and the gap spread under mismatch do not leave.
+
+Fourth attempt: the bias reference (scratch runs, not in the product)
+-------------------------------------------------------------------
+The replica bias takes its current from one Vgs over an rhigh resistor. rhigh moves from
+1020 to 1700 ohm per square between bcs and wcs, so the replica current at ss_cold (wcs) was
+0.70 of that at ff_cold (bcs), and R_sw spread from 6.1 ohm at ff_cold to 7.7 ohm at ss_cold.
+The same current sets the CML tails, and at ss_cold the starved divider widened the gap to
+14 ps. Scratch copies of the tree of commit 9c12483 were run with ``signoff sim
+signoff/mixer.toml BENCH --corner C --samples 0`` (core extracted, unchanged; bias and
+divider from their schematics). Variants: the reference resistor as rppd (1020 and 1700
+become 234 and 286 ohm per square) of 1 x 36 um, and the CML tail mirror widened from 14.5 to
+21 um (t26) or 24 um with rppd 34 um (t30).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - conv_loss tt / ss_hot / ss_cold (dB)
+     - lo_window tt / ss_hot / ss_cold / ff_cold (%)
+     - gap tt / ss_cold / ff_cold (ps)
+     - R_sw ff_cold to ss_hot (ohm)
+     - lo_power tt (mW)
+   * - product (9c12483)
+     - 9.53 / 9.99 / 10.34
+     - 21.30 / 20.44 / 19.10 / 21.96
+     - 8.96 / 14.16 / 7.99
+     - 6.02 to 7.81
+     - 18.3
+   * - rppd only
+     - not run / 9.92 / 9.77
+     - 21.42 / 20.58 / 20.31 / 21.97
+     - 8.92 / 10.20 / 7.97
+     - 5.96 to 7.48
+     - 18.6
+   * - t26
+     - 9.43 / 9.87 / 9.69
+     - 21.53 / 20.71 / 20.55 / 22.01
+     - 8.32 / 8.82 / 7.77
+     - 5.86 to 7.48
+     - 19.6
+   * - t30
+     - 9.37 / 9.81 / 9.59
+     - 21.65 / 20.82 / 20.82 / 22.01
+     - 8.24 / 7.73 / 8.07
+     - 5.64 to about 7.3
+     - 20.1
+
+t26 meets conv_loss, conv_loss_supplies_apart (9.71 dB at ss_cold) and lo_window at every
+corner in these runs, and its 30 mismatch samples hold lo_gap_mismatch (least 1.62 ps at tt)
+and lo_gap_mismatch_ff (2.97 ps at ff_cold). It was not taken into the product in this
+step, for two reasons: no full sign-off run of it was made (the blocker, start-up, noise and
+model rows were not run), and the 30 mismatch samples at ss_cold found a gap below zero
+(note "LO gap under mismatch at ss_cold"). Both rows stay open in signoff/pending with the
+figures of the product.
