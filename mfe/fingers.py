@@ -9,6 +9,12 @@ model, length, gate, bulk and channel nets (drain and source in either order)
 are written as one device with the summed width, junction areas and
 perimeters, and ng set to the finger count. Every other line, capacitors
 included, is copied as it is.
+
+Magic writes each device with pre_layout=0, which drops the PDK's allowance
+for the fringe between gate, contacts and first metal, while its own 2.5-D
+extraction puts back only a fifth to a ninth of it. Every merged device is
+written with pre_layout=1, so the allowance is kept. The gate-to-diffusion
+coupling that Magic extracts is then counted twice, a small pessimism.
 """
 import re
 import sys
@@ -82,7 +88,7 @@ def device_line(index, key, fingers):
     sums = {name: sum(value(finger[name]) for finger in fingers) for name in SUMMED}
     shared = []
     for name in fingers[0]:
-        if name in SUMMED or name in ("l", "ng"):
+        if name in SUMMED or name in ("l", "ng", "pre_layout"):
             continue
         settings = {finger.get(name) for finger in fingers}
         if len(settings) != 1:
@@ -91,7 +97,8 @@ def device_line(index, key, fingers):
     return " ".join([f"XM{index} {first} {gate} {second} {bulk} {model}",
                      f"w={sums['w']:.6g} l={length} ng={len(fingers)}",
                      f"ad={sums['ad']:.6g} as={sums['as']:.6g}",
-                     f"pd={sums['pd']:.6g} ps={sums['ps']:.6g}"] + shared)
+                     f"pd={sums['pd']:.6g} ps={sums['ps']:.6g}"] + shared
+                    + ["pre_layout=1"])
 
 
 def main(argv):

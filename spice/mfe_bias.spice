@@ -4,11 +4,11 @@
 .subckt mfe_bias vcm nbias vdd vddlo vss
 
 * Vgs over R reference
-* The loop holds the current of Xrvgs at one Vgs of Xmvgs over rhigh, so the
-* cold rise of Vth meets the cold rise of the resistor and the current moves
-* far less over supply than a resistor fed from vdd would.
+* The loop holds the current of Xrvgs at one Vgs of Xmvgs over the resistor.
+* rppd moves 234 to 286 ohm/sq between bcs and wcs where rhigh moves 1020 to
+* 1700, so the tails and the replica are not starved at ss with wcs.
 Xmvgs  ref   gate  vss  vss sg13_lv_nmos w=4u  l=0.5u ng=2
-Xrvgs  gate  vss   vss      rhigh w=0.5u l=3u b=0
+Xrvgs  gate  vss   vss      rppd w=1u l=36u b=0
 Xmfb   pgate ref   vss  vss sg13_lv_nmos w=2u  l=0.5u ng=1
 Xmpd   pgate pgate vdd  vdd sg13_lv_pmos w=8u  l=0.5u ng=4
 Xmpr   gate  pgate vdd  vdd sg13_lv_pmos w=8u  l=0.5u ng=4
@@ -25,8 +25,8 @@ Xrst   stb   vss   vss      rhigh w=0.5u l=34u b=0
 Xmsns  stb   pgate vdd  vdd sg13_lv_pmos w=2u  l=0.13u ng=1
 Xmst   ref   stb   vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* CML tail reference, 1.8 units of the loop current, 85 uA at tt
-Xmpt   nbias pgate vdd  vdd sg13_lv_pmos w=14.5u l=0.5u ng=7
+* CML tail reference, 2.6 units of the loop current
+Xmpt   nbias pgate vdd  vdd sg13_lv_pmos w=21u l=0.5u ng=10
 Xmref  nbias nbias vss  vss sg13_lv_nmos w=4u  l=0.5u ng=2
 
 * replica current, 3.5 units, about 150 uA per um of replica width

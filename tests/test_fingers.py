@@ -1,6 +1,7 @@
 # ============================================================================
 # test_fingers.py  tests of the finger merge of extracted netlists
 # ============================================================================
+import re
 import unittest
 
 from mfe import fingers
@@ -31,12 +32,23 @@ class Merge(unittest.TestCase):
         self.assertIn("ad=1e-12", pair[0])
         self.assertIn("as=9e-13", pair[0])
         self.assertIn("pd=6e-06", pair[0])
-        self.assertIn("pre_layout=0", pair[0])
+        self.assertIn("pre_layout=1", pair[0])
+        self.assertNotIn("pre_layout=0", pair[0])
 
     def test_other_length_or_gate_stays_apart(self):
         merged = devices(fingers.merge(NETLIST))
         self.assertTrue(any("l=0.26u" in line and "ng=1" in line for line in merged))
         self.assertTrue(any("sg13_lv_pmos" in line and "ng=1" in line for line in merged))
+
+    def test_every_device_keeps_the_layout_allowance(self):
+        merged = devices(fingers.merge(NETLIST))
+        for line in merged:
+            self.assertEqual(re.findall(r"pre_layout=\S+", line), ["pre_layout=1"], line)
+
+    def test_device_without_the_flag_gets_it(self):
+        bare = [line.replace(" pre_layout=0", "") for line in NETLIST]
+        for line in devices(fingers.merge(bare)):
+            self.assertTrue(line.endswith("pre_layout=1"), line)
 
     def test_capacitors_are_kept(self):
         self.assertIn("C0 a vss 1.5e-15", fingers.merge(NETLIST))
