@@ -7,8 +7,13 @@
 * ----------------------------------------------------------------------------
 * supplies and bias
 * ----------------------------------------------------------------------------
-vdd   vdd   0 {vdd}
-vddlo vddlo 0 {vdd}
+* vddlo_apart = -1 or 1 puts vddlo 0.12 V below or above vdd, both supplies
+* kept within 1.08 to 1.32 V
+.param vddlo_apart = 0
+.param bias_shift  = {vddlo_apart < 0 ? (vdd < 1.15 ? 0.12 : 0) : (vddlo_apart > 0 ? (vdd < 1.15 ? 0 : -0.12) : 0)}
+.param lo_shift    = {vddlo_apart < 0 ? (vdd < 1.15 ? 0 : -0.12) : (vddlo_apart > 0 ? (vdd < 1.15 ? 0.12 : 0) : 0)}
+vdd   vdd   0 {vdd + bias_shift}
+vddlo vddlo 0 {vdd + lo_shift}
 xbias vcm nbias vdd vddlo 0 mfe_bias
 cvcm  vcm 0 10p
 

@@ -1,6 +1,7 @@
 * ============================================================================
 * tank.sp  IF tank impedances, resonance per code and CM aliases
 * ============================================================================
+.include spice/mfe_top.spice
 .include benches/trim.inc
 
 * ----------------------------------------------------------------------------

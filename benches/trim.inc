@@ -1,9 +1,9 @@
 * ============================================================================
 * trim.inc  tank trim search over the 32 bank codes
 * ============================================================================
-* Include this before the deck's own .control, so the search runs first and
-* leaves trim_code set for every later analysis. The IP's trim pins are
-* driven as {vdd*trim_b0} to {vdd*trim_b4}.
+* Include this after spice/mfe_top.spice and before the deck's own .control,
+* so the search runs first and leaves trim_code set for every later analysis.
+* The IP's trim pins are driven as {vdd*trim_b0} to {vdd*trim_b4}.
 .include benches/bvd_filter.spice
 
 * ----------------------------------------------------------------------------
@@ -36,28 +36,16 @@ vt3    t3   vss {vdd*trim_b3}
 vt4    t4   vss {vdd*trim_b4}
 vsup   sup  vss {vdd}
 
-* tank
-Xcap   p    n    t0 t1 t2 t3 t4 vss mfe_tankcap
-Xcoil  p    n    ct mfe_coil
-
-* common mode from the replica bias, fed to the centre tap as in the top level
-Xbias  vcm  nbias sup sup vss mfe_bias
-Xcvcm  vcm  vss  cap_cmim w=81.6u l=81.6u
-Rwvcm  vcm  vcmw 53
-Cwvcm  vcmw vss  30f
-Xdec   ct   vss  cap_cmim w=150u l=150u
-Xfeed  vcmw ct   vss rhigh w=1u l=3.3u b=0
+* common mode and one IF port as in the top level
+Xvcm   vcmw nbias sup sup vss mfe_vcm
+Xport  swp  swn  p  n  t0 t1 t2 t3 t4 vcmw vss mfe_ifport
 
 * IF-node load
 * Each node carries one off switch drain behind its IF line, as in the IP.
 * The rf side and the Q paths sit at vcm, held at AC ground as the RF port
 * holds them.
 Xsw    rf   swp  rf swn rf vss vss vss vss vss mfe_switch
-Erf    rf   vss  vcm vss 1
-Rwp    swp  p    0.18
-Rwn    swn  n    0.18
-Cwp    swp  vss  12f
-Cwn    swn  vss  12f
+Erf    rf   vss  vcmw vss 1
 
 * filter and its load
 Xbvd   p    n    op on bvd_filter
@@ -82,7 +70,7 @@ set num_threads=1
 
 * replica common mode
 op
-let trim_vcm = v(xtrim_replica.vcm)
+let trim_vcm = v(xtrim_replica.xvcm.vcm)
 if trim_vcm < 0.05 or trim_vcm > 0.6
   echo "error: trim replica common mode $&trim_vcm V, the bias did not start"
   quit 1

@@ -34,10 +34,23 @@ def post(run_dir):
     # conduction level of the switches at this run's vcm
     vcm = float(np.mean(records.column(record, "v(vcm)")))
     sweep = records.read(os.path.join(run_dir, "ron.txt"))
-    level = vcm + conduction.ten_times_gate_voltage(
-        records.column(sweep, "gate_source"), records.column(sweep, "ron"), supply - vcm)
+    gate_source, ron = records.column(sweep, "gate_source"), records.column(sweep, "ron")
+    level = vcm + conduction.ten_times_gate_voltage(gate_source, ron, supply - vcm)
 
-    figures = {}
+    # R_sw with the gate at the lowest crest that any phase reaches. A crest
+    # above vddlo comes from the next gate's kick through the rf node at the
+    # end of the pulse, not from the drive, so R_sw is then read at vddlo.
+    # A phase that never rises above vcm is read at the foot of the sweep, an
+    # off switch, so the R_sw rows fail with a figure.
+    peak = pulses.least_peak(time, phases, half)
+    drive = min(peak, supply) - vcm
+    if drive < gate_source[0]:
+        print(f"post: lopath: a gate peaks at {peak:.3f} V, below vcm", file=sys.stderr)
+        drive = gate_source[0]
+    figures = {
+        "peak_pct": 100 * peak / supply,
+        "r_sw_ohm": conduction.resistance_at(gate_source, ron, drive),
+    }
     try:
         figures["gap_ps"] = 1e12 * pulses.least_gap(time, phases, half)
         running = True

@@ -191,6 +191,29 @@ def widest_pulse(time, phases, level):
     return max(widths)
 
 
+def least_peak(time, phases, level):
+    """Lowest crest of any whole pulse of any phase, the pulses cut at level.
+
+    A phase with no whole pulse above level gives its highest value in the
+    record, so a runt or a dead phase reads as a low peak rather than none.
+    """
+    time = np.asarray(time, dtype=float)
+    if not phases:
+        raise PulseError("no phase given")
+    least = None
+    for index, phase in enumerate(phases):
+        phase = np.asarray(phase, dtype=float)
+        if phase.shape != time.shape:
+            raise PulseError(f"phase {index} differs in length from time")
+        if not np.all(np.isfinite(phase)):
+            raise PulseError(f"phase {index} holds a value that is not a number")
+        crests = [phase[(time >= rise) & (time <= fall)].max(initial=level)
+                  for rise, fall in pulses(time, phase, level)]
+        peak = min(crests) if crests else float(phase.max())
+        least = peak if least is None else min(least, peak)
+    return least
+
+
 def slowest_edge(time, phases, low, high):
     """Slowest low-to-high or high-to-low transition of any phase."""
     slowest = None

@@ -15,6 +15,30 @@ def square_law(gate_source, threshold=0.45, gain=0.3):
     return 1 / (gain * overdrive)
 
 
+class ResistanceAt(unittest.TestCase):
+
+    def test_square_law(self):
+        gate = np.linspace(0, 1.2, 601)
+        self.assertAlmostEqual(conduction.resistance_at(gate, square_law(gate), 0.95),
+                               1 / (0.3 * 0.5), delta=0.01)
+        self.assertAlmostEqual(conduction.resistance_at(gate, square_law(gate), 0.70),
+                               1 / (0.3 * 0.25), delta=0.02)
+
+    def test_outside_the_sweep_fails(self):
+        gate = np.linspace(0, 1.0, 501)
+        with self.assertRaises(RecordError):
+            conduction.resistance_at(gate, square_law(gate), 1.05)
+
+    def test_garbled_sweep_fails(self):
+        gate = np.linspace(0, 1.2, 601)
+        ron = square_law(gate)
+        ron[10] = np.nan
+        with self.assertRaises(RecordError):
+            conduction.resistance_at(gate, ron, 0.9)
+        with self.assertRaises(RecordError):
+            conduction.resistance_at(gate[::-1], ron, 0.9)
+
+
 class TenTimesGateVoltage(unittest.TestCase):
 
     def test_square_law(self):

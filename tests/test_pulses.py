@@ -200,6 +200,29 @@ class GapTest(unittest.TestCase):
             width = pulses.widest_pulse(self.time, phases, half)
             self.assertAlmostEqual(width * 1e12, expected * 1e12, places=2)
 
+    def test_least_peak_in_both_orders(self):
+        time = np.arange(0, 4e-9, 0.5e-12)
+        for low in (0, 2):
+            shape = {low: {"amplitude": 0.9}}
+            phases = four_phases(time, shape=shape)
+            self.assertAlmostEqual(pulses.least_peak(time, phases, 0.3), 0.9, places=6)
+
+    def test_least_peak_of_a_runt_below_the_level(self):
+        time = np.arange(0, 4e-9, 0.5e-12)
+        phases = four_phases(time, shape={1: {"amplitude": 0.5}})
+        self.assertAlmostEqual(pulses.least_peak(time, phases, 0.6), 0.5, places=6)
+
+    def test_least_peak_of_garbled_phases_fails(self):
+        time = np.arange(0, 4e-9, 0.5e-12)
+        phases = four_phases(time)
+        phases[3] = phases[3][:-5]
+        with self.assertRaises(pulses.PulseError):
+            pulses.least_peak(time, phases, 0.6)
+        phases = four_phases(time)
+        phases[0][100] = np.nan
+        with self.assertRaises(pulses.PulseError):
+            pulses.least_peak(time, phases, 0.6)
+
     def test_slowest_edge_in_both_orders(self):
         low, high = 0.2 * SUPPLY, 0.8 * SUPPLY
         for slow in (0, 3):
@@ -373,6 +396,32 @@ class PostTest(unittest.TestCase):
         # 0.75 V is 5/8 of the swing, 8.3 ps inside the half-swing width
         width = PERIOD / 4 - 10e-12 - 0.125 * 2 * 20e-12 / 0.6
         self.assertAlmostEqual(figures["window_pct"], 100 * width / PERIOD, places=1)
+        # full swing, so R_sw is read at 1.2 - 0.25 V of the square law
+        self.assertAlmostEqual(figures["peak_pct"], 100.0, places=3)
+        self.assertAlmostEqual(figures["r_sw_ohm"], 1 / (0.3 * 0.5), delta=0.01)
+
+    def test_lopath_peak_and_r_sw_of_a_low_phase(self):
+        columns = self.lopath_columns()
+        time = columns["time"]
+        low = four_phases(time, first=0.1e-9, shape={2: {"amplitude": 0.95 * SUPPLY}})
+        columns["v(xcore.lo2)"] = low[2]
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_lopath(folder, columns)
+            figures = bench_lopath.post(folder)
+        self.assertAlmostEqual(figures["peak_pct"], 95.0, places=3)
+        overdrive = 0.95 * SUPPLY - 0.25 - 0.45
+        self.assertAlmostEqual(figures["r_sw_ohm"], 1 / (0.3 * overdrive), delta=0.02)
+
+    def test_lopath_r_sw_of_a_crest_above_vddlo_is_read_at_vddlo(self):
+        columns = self.lopath_columns()
+        time = columns["time"]
+        high = four_phases(time, first=0.1e-9, shape={k: {"amplitude": 1.05 * SUPPLY} for k in range(4)})
+        columns.update({name: phase for name, phase in zip(bench_lopath.PHASES, high)})
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_lopath(folder, columns)
+            figures = bench_lopath.post(folder)
+        self.assertAlmostEqual(figures["peak_pct"], 105.0, places=3)
+        self.assertAlmostEqual(figures["r_sw_ohm"], 1 / (0.3 * 0.5), delta=0.01)
 
     def test_lopath_short_record_raises(self):
         with tempfile.TemporaryDirectory() as folder:
