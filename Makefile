@@ -6,7 +6,8 @@ PYTHON  ?= python3
 export OMP_NUM_THREADS      = 1
 export OPENBLAS_NUM_THREADS = 1
 SIGNOFF ?= signoff
-KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# Python with the klayout module, for the layout scripts
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: help sim test unit signoff gds extract plots plots-layout crossings band lopath startup tank clean
@@ -31,7 +32,7 @@ signoff: extract ## signoff run on every configuration in signoff/
 
 # drawn core and its picture; the script takes seconds, so it always runs
 gds: ## layout of the core, build/gds/mfe_core.gds
-	$(KLAYOUT) -r layout/core.py
+	$(PYTHON_EXE) layout/core.py
 
 # extracted core with its fingers merged, the netlist that every bench simulates
 extract: gds ## layout check and extraction of the core, fingers merged
@@ -39,7 +40,7 @@ extract: gds ## layout check and extraction of the core, fingers merged
 	$(PYTHON) -m mfe.fingers build/extracted/mfe_core.spice build/extracted/mfe_core_merged.spice
 
 plots-layout: gds ## picture of the core layout in doc/plots
-	$(KLAYOUT) -r layout/plot_core.py
+	$(PYTHON_EXE) layout/plot_core.py
 
 # datasheet plots from the last full sign-off run; needs matplotlib
 plots: plots-layout ## datasheet plots from build/signoff/mixer and build/band, and the layout

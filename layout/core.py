@@ -3,26 +3,150 @@
 # ============================================================================
 import math
 import os
+import re
+import sys
 
-import pya
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def fail(message):
+    raise SystemExit(f"mfe_core: {message}")
+
 
 # ----------------------------------------------------------------------------
-# device sizes, as in spice/mfe_switch.spice and spice/mfe_pulse.spice
+# IHP device library
 # ----------------------------------------------------------------------------
-#         name     kind     w (um)   l (um)  ng
-DEVICES = {
-    "Xsw": ("nmos", 175.0,   0.13,   70),   # each of Xsw0 to Xsw3
-    "Xp1": ("pmos",  14.6,   0.13,    7),
-    "Xn1": ("nmos",  15.1,   0.13,    8),
-    "Xp2": ("pmos",  31.8,   0.13,   16),
-    "Xn2": ("nmos",  28.2,   0.13,   14),
-    "Xpa": ("pmos",  85.5,   0.13,   43),
-    "Xpb": ("pmos",  85.5,   0.13,   43),
-    "Xna": ("nmos",  56.5,   0.13,   28),
-    "Xnb": ("nmos",  56.5,   0.13,   28),
-    "Xpy": ("pmos",  75.0,   0.13,   38),
-    "Xny": ("nmos",  55.8,   0.13,   28),
-}
+def load_kit_library():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        fail("PDK_ROOT is not set, so the SG13_dev PCells can't be loaded")
+    kit_python = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout", "python")
+    paths = [kit_python, os.path.join(kit_python, "pycell4klayout-api", "source", "python")]
+    for path in paths:
+        if not os.path.isdir(path):
+            fail(f"no {path}, the kit's PCell library is missing")
+    sys.path.extend(paths)
+
+    # The library declares its KLayout parameter set only when a process named
+    # klayout or a KLAYOUT variable is found. The variable is set, so the PCell
+    # records in the GDS are those that the KLayout application writes.
+    # Bytecode is kept out of the kit.
+    os.environ.setdefault("KLAYOUT", "1")
+    sys.dont_write_bytecode = True
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    except Exception as error:
+        fail(f"the kit's PCell library in {kit_python} did not load: {error!r}")
+
+    library = db.Library.library_by_name("SG13_dev")
+    if library is None:
+        fail(f"the kit's PCell library in {kit_python} registered no SG13_dev")
+    missing = {"nmos", "pmos", "ptap1", "ntap1"} - set(library.layout().pcell_names())
+    if missing:
+        fail(f"SG13_dev has no PCell {', '.join(sorted(missing))}")
+
+
+load_kit_library()
+
+# ----------------------------------------------------------------------------
+# device sizes from the netlists
+# ----------------------------------------------------------------------------
+#           subcircuit           file                     devices drawn
+NETLISTS = [("mfe_pulse_buffer", "spice/mfe_pulse.spice",  ["Xp1", "Xn1", "Xp2", "Xn2"]),
+            ("mfe_pulse_and",    "spice/mfe_pulse.spice",  ["Xpa", "Xpb", "Xna", "Xnb",
+                                                            "Xpy", "Xny"]),
+            ("mfe_switch",       "spice/mfe_switch.spice", ["Xsw0", "Xsw1", "Xsw2", "Xsw3"])]
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+SCALE  = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+          "meg": 1e6, "g": 1e9, "t": 1e12}
+
+MIN_FINGER   = 0.15    # kit's Wmin of one finger
+PLAIN_FINGER = 0.30    # below this a finger off the 10 nm grid gets no contacts
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt]?)[a-z]*",
+                         text.lower())
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def read_subcircuits(path):
+    """Instance lines of every subcircuit, as name: (model, parameters)."""
+    lines = []
+    with open(path) as deck:
+        for raw in deck:
+            line = raw.split(";")[0].split(" $ ")[0].rstrip()
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+
+    subcircuits, current = {}, None
+    for line in lines:
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = subcircuits.setdefault(words[1].lower(), {})
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            current[words[0].lower()] = (nodes[-1].lower(), params)
+    return subcircuits
+
+
+def read_devices():
+    devices, decks = {}, {}
+    for subcircuit, deck, names in NETLISTS:
+        path = os.path.join(ROOT, deck)
+        if path not in decks:
+            decks[path] = read_subcircuits(path)
+        if subcircuit not in decks[path]:
+            fail(f"no subcircuit {subcircuit} in {deck}")
+        for name in names:
+            line = decks[path][subcircuit].get(name.lower())
+            if line is None:
+                fail(f"no device {name} in {subcircuit} of {deck}")
+            model, params = line
+            where = f"{name} of {subcircuit} ({deck})"
+            if model not in MODELS:
+                fail(f"{where} is a {model}, not one of {', '.join(MODELS)}")
+            try:
+                width = spice_number(params["w"]) * 1e6
+                length = spice_number(params["l"]) * 1e6
+                gates = spice_number(params.get("ng", "1"))
+            except KeyError as error:
+                fail(f"{where} has no {error.args[0]}")
+            except ValueError as error:
+                fail(f"{where} has a size that can't be read: {error}")
+            if gates < 1 or gates != int(gates):
+                fail(f"{where} has ng {gates:g}, not a whole number of fingers")
+            ng = int(gates)
+            finger = width / ng
+            off_grid = abs(finger * 100 - round(finger * 100)) > 1e-6
+            if finger < MIN_FINGER - 1e-9 or (finger < PLAIN_FINGER and off_grid):
+                fail(f"{where} has fingers of {finger:.4g} um (w {width:.4g} um, ng {ng}), "
+                     f"which the PCell can't draw: at least {MIN_FINGER} um, and a multiple "
+                     f"of 10 nm under {PLAIN_FINGER} um")
+            devices[name] = (MODELS[model], width, length, ng)
+
+    # one unit cell serves every switch of the common centroid
+    switches = {devices.pop(f"Xsw{k}") for k in range(4)}
+    if len(switches) > 1:
+        sizes = ", ".join(f"w {w:.4g} um l {l:.4g} um ng {ng}" for _, w, l, ng in sorted(switches))
+        fail(f"the switches Xsw0 to Xsw3 differ in size ({sizes}), and one unit cell serves all")
+    devices["Xsw"] = switches.pop()
+    return devices
+
+
+DEVICES = read_devices()
 
 # ----------------------------------------------------------------------------
 # floorplan
@@ -73,12 +197,13 @@ VIA_SPACE   = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1"
 VIA_ENCLOSE = {"Via1": 0.06, "Via2": 0.06, "Via3": 0.06, "Via4": 0.06, "TopVia1": 0.42,
                "TopVia2": 0.50}
 
-CONT      = 0.16
-CONT_GATE = 0.11       # contact to gate, inside the kit's PCell
+CONT        = 0.16
+CONT_GATE   = 0.11     # contact to gate, inside the kit's PCell
+DRAIN_METAL = 0.30     # Via1 with its Metal1 end caps (V1.c1)
 LABEL_PURPOSE = 25
 PIN_PURPOSE   = 2
 
-layout = pya.Layout()
+layout = db.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell("mfe_core")
@@ -93,7 +218,7 @@ def snap(value):
 
 def box(cell, layer, x1, y1, x2, y2):
     cell.shapes(index[layer]).insert(
-        pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+        db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
 
 
 def via_array(cell, via, x1, y1, x2, y2):
@@ -123,8 +248,8 @@ def label(cell, metal, text, x, y, half=0.2):
     layer, _ = LAYERS[metal]
     pin = layout.layer(layer, PIN_PURPOSE)
     name = layout.layer(layer, LABEL_PURPOSE)
-    cell.shapes(pin).insert(pya.DBox(snap(x - half), snap(y - half), snap(x + half), snap(y + half)))
-    cell.shapes(name).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
+    cell.shapes(pin).insert(db.DBox(snap(x - half), snap(y - half), snap(x + half), snap(y + half)))
+    cell.shapes(name).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
 
 
 # ----------------------------------------------------------------------------
@@ -134,15 +259,23 @@ def finger_pitch(length):
     return CONT + 2 * CONT_GATE + length
 
 
-def mos_row(cell, kind, finger, length, fingers, x0, y0, source_depth=0.4, drain_clear=0.15):
+def mos_row(cell, name, kind, finger, length, fingers, x0, y0, source_depth=0.4,
+            drain_clear=0.15):
     """Place a PCell with its gate bar above and its source bar below.
 
     Returns the bars: gate and source on Metal1, drain on Metal2, as
     (y1, y2) bands, and the x extent of the device.
     """
+    # The drain strips stop short of both finger ends, and what is left must
+    # hold a Via1 with its Metal1 end caps.
+    narrowest = DRAIN_METAL + drain_clear + 0.25
+    if finger < narrowest - 1e-9:
+        fail(f"{name} has fingers of {finger:.3f} um, under the {narrowest:.2f} um that "
+             f"its drain vias need in this layout")
+
     params = {"w": f"{finger * fingers:.3f}u", "l": f"{length:.3f}u", "ng": str(fingers)}
     device = layout.create_cell(kind, "SG13_dev", params)
-    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(x0, y0)))
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x0, y0)))
 
     pitch = finger_pitch(length)
     strips = [x0 + 0.07 + i * pitch for i in range(fingers + 1)]
@@ -180,7 +313,7 @@ def tap(cell, kind, x1, x2, y0):
     """Substrate or well tie row, 1 um of Activ, Metal1 returned."""
     params = {"w": f"{x2 - x1:.3f}u", "l": "1u"}
     device = layout.create_cell(kind, "SG13_dev", params)
-    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(x1, y0)))
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x1, y0)))
     return (y0 + 0.17, y0 + 0.83)
 
 
@@ -249,7 +382,7 @@ def device_rows(group, kind, net, y):
         for fingers in fingers_per_row(ng):
             if count and count % TIE_EVERY == 0:
                 y = tap_row(kind, net, y - 0.75)
-            row = mos_row(chain, device_kind, finger, length, fingers, device_x, y)
+            row = mos_row(chain, name, device_kind, finger, length, fingers, device_x, y)
             right = row["x"][1]
             box(chain, "Metal1", columns[gate_net][0], row["gate"][0], right, row["gate"][1])
             box(chain, "Metal1", columns[source_net][0], row["source"][0], right, row["source"][1])
@@ -288,7 +421,7 @@ if unit_fingers * units_per_switch != SWITCH_NG:
     raise SystemExit(f"mfe_core: ng {SWITCH_NG} does not split into {units_per_switch} units")
 unit_finger = snap(SWITCH_W / SWITCH_NG)
 
-unit = mos_row(unit_cell, SWITCH_KIND, unit_finger, SWITCH_L, unit_fingers, 0.0, 0.0,
+unit = mos_row(unit_cell, "Xsw", SWITCH_KIND, unit_finger, SWITCH_L, unit_fingers, 0.0, 0.0,
                source_depth=SOURCE_DEPTH, drain_clear=DRAIN_CLEAR)
 unit_left, unit_right = unit["x"]
 
@@ -326,7 +459,7 @@ unit_pitch = unit_width + UNIT_GAP
 row_span = len(SWITCH_UNITS) * unit_pitch - UNIT_GAP
 unit_x = [-row_span / 2 + i * unit_pitch - unit_left for i in range(len(SWITCH_UNITS))]
 for x in unit_x:
-    top.insert(pya.DCellInstArray(unit_cell.cell_index(), pya.DTrans(x, 0.0)))
+    top.insert(db.DCellInstArray(unit_cell.cell_index(), db.DTrans(x, 0.0)))
 row_left, row_right = -row_span / 2, row_span / 2
 
 # substrate tie over the switch gates
@@ -341,10 +474,10 @@ chain_left = [-span / 2 + k * (chain_width + CHAIN_GAP) for k in range(4)]
 mirrored = [False, False, True, True]
 for k in range(4):
     if mirrored[k]:
-        trans = pya.DTrans(pya.DTrans.M90, chain_left[k] + chain_width, chain_y)
+        trans = db.DTrans(db.DTrans.M90, chain_left[k] + chain_width, chain_y)
     else:
-        trans = pya.DTrans(chain_left[k], chain_y)
-    top.insert(pya.DCellInstArray(chain.cell_index(), trans))
+        trans = db.DTrans(chain_left[k], chain_y)
+    top.insert(db.DCellInstArray(chain.cell_index(), trans))
 
 
 def column_x(k, net):

@@ -3,7 +3,7 @@
 # ============================================================================
 import os
 
-import pya
+import klayout.lay as lay
 
 GDS    = os.environ.get("MFE_CORE_GDS", "build/gds/mfe_core.gds")
 OUTPUT = os.environ.get("MFE_CORE_PNG", "doc/plots/core_layout.png")
@@ -24,7 +24,7 @@ SHOWN = {
     (134, 0): (0xb8860b, 14),  # TopMetal2
 }
 
-view = pya.LayoutView()
+view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
@@ -32,7 +32,7 @@ index = view.load_layout(GDS, True)
 view.max_hier()
 view.clear_layers()
 for (layer, datatype), (colour, stipple) in SHOWN.items():
-    props = pya.LayerPropertiesNode()
+    props = lay.LayerPropertiesNode()
     props.source = f"{layer}/{datatype}@{index + 1}"
     props.fill_color = colour
     props.frame_color = colour
