@@ -233,3 +233,91 @@ specification and the plan. The table below gives each finding with its test or 
      - tests/test_blocker.py, a windowed two-tone record with a known desensitization in
        both blocker phases (present); long runs at tt and ss_cold (present); the cost of
        each testbench in the README
+
+4. Review of the drawn core
+===========================
+
+The corner-and-core step was read as a design review, with its netlists, layout, extraction
+and waveforms. The same testbenches were then run on the core as schematic, as Magic's
+extraction and as that extraction with the PDK's layout allowance kept on every device. The
+table below gives each finding with the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 24 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F6
+     - Magic writes every device with pre_layout=0, which drops the PDK's allowance for the
+       fringe between gate, contacts and first metal (85 fF of 263 fF on one switch with
+       the gate at 1.0 V), while its 2.5-D extraction puts back 9.5 fF. The extracted core
+       was lighter than its schematic, 9.53 dB against 10.15 dB at tt.
+     - every transistor row read on the extraction is optimistic
+     - The merged extraction writes pre_layout=1 on every MOS device. Magic's own
+       gate-to-diffusion coupling is then counted twice, a pessimism stated in the
+       datasheet. signoff/core.toml keeps Magic's extraction as it is for the gap row.
+     - tests/test_fingers.py, every merged device carries pre_layout=1 (present); note
+       "LO chain on the loaded core", three views at tt and ss_cold (present)
+   * - F7
+     - With the allowance kept, the NAND could not carry the pulse into the loaded last
+       stage at ss_cold. The gates peaked at 0.88 V with 64 ps edges, the window fell to
+       9.5% and the loss rose to 18.8 dB.
+     - blocks conv_loss, s11, nf_85c and lo_window at the slow corners
+     - The chain was re-sized for the loaded core, as the note "LO chain on the loaded
+       core" records
+     - lopath prints peak_pct and edge_ps with the rows lo_peak and lo_edge at every
+       corner, and window_pct with lo_window at 21.5% (present); conv_loss on the loaded
+       extraction at every corner (present)
+   * - F8
+     - No row ran mismatch at ss_cold, where the 30 samples gave a least gap of -9.59 ps
+       and one phase that did not conduct.
+     - an overlap or a dead phase at ss_cold, unseen
+     - The bias reference is an rppd resistor, so the CML tails are not starved at ss with
+       wcs resistors, and the row lo_gap_mismatch_ss runs the 30 samples at ss_cold
+     - lo_gap_mismatch_ss (present)
+
+5. Review of the plan for the loaded core
+=========================================
+
+The plan for this step was then reviewed by hand, with only the specification and the plan.
+The table below gives each finding with its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 24 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Two floors of the window, 20.5% and 21.5%, while 20.5% leaves ss_cold at about
+       9.8 dB.
+     - halves the conv_loss margin at the slow corners
+     - One floor of 21.5% at every corner
+     - lo_window with its limit at 21.5% (present)
+   * - S2
+     - A 30 ps edge cannot hold both the window floor and the mismatch gap at ss_cold.
+     - fails lo_window and conv_loss, or lo_gap_mismatch
+     - Edges of at most 20 ps, a gap of about 5 to 7 ps that does not grow with the corner
+     - lo_edge at every corner; lo_gap_mismatch, lo_gap_mismatch_ff and
+       lo_gap_mismatch_ss at tt, ff_cold and ss_cold (present)
+   * - S3
+     - R_sw was read with the gate at vddlo, while the gate may stop at 95% of it.
+     - the R_sw rows pass with the switch above 9 ohm
+     - Switch kept at 175 um, R_sw read from the lopath Ron sweep at the lowest gate crest
+       (at vddlo where a crest overshoots it)
+     - r_sw_window, r_sw_vddlo_low and r_sw_vddlo_high on lopath.r_sw_ohm;
+       tests/test_pulses.py and tests/test_conduction.py (present)
+   * - S4
+     - The mismatch runs checked only the gap, so a phase that peaks between vdd/2 and the
+       conduction level passed.
+     - a dead phase on a die passes lo_gap_mismatch
+     - Every sample must also peak at 95% of vddlo and conduct for 20% of the period
+     - lo_peak_mismatch and lo_window_mismatch with 30 samples at tt, ff_cold and ss_cold
+       (present)

@@ -25,8 +25,8 @@ Xrst   stb   vss   vss      rhigh w=0.5u l=34u b=0
 Xmsns  stb   pgate vdd  vdd sg13_lv_pmos w=2u  l=0.13u ng=1
 Xmst   ref   stb   vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* CML tail reference, 2.6 units of the loop current
-Xmpt   nbias pgate vdd  vdd sg13_lv_pmos w=21u l=0.5u ng=10
+* CML tail reference, 1.9 units of the loop current
+Xmpt   nbias pgate vdd  vdd sg13_lv_pmos w=15u l=0.5u ng=10
 Xmref  nbias nbias vss  vss sg13_lv_nmos w=4u  l=0.5u ng=2
 
 * replica current, 3.5 units, about 150 uA per um of replica width

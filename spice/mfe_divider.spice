@@ -6,7 +6,9 @@
 * ----------------------------------------------------------------------------
 * Input common mode
 * ----------------------------------------------------------------------------
-* 0.8 vddlo from about 1 kohm, so the 1 pF DC blocks charge in a few ns
+* 0.8 vddlo from about 1 kohm, so the 1 pF DC blocks charge in a few ns.
+* The clock drives the latch clock pairs directly. A CML clock buffer took
+* 1.1 mA and moved the I/Q skew by 5 ps at ss_cold.
 Xrintop  vddlo   bias_in vss rhigh w=2u l=1.58u
 Xrinbot  bias_in vss     vss rhigh w=2u l=6.67u
 * 150 fF filters the common-mode ripple of the input pair
@@ -17,46 +19,37 @@ Xrinp    ckp     bias_in vss rhigh w=2u l=0.59u
 Xrinn    ckn     bias_in vss rhigh w=2u l=0.59u
 
 * ----------------------------------------------------------------------------
-* Clock buffer
-* ----------------------------------------------------------------------------
-* 8 x nbias into 800 ohm, about 0.5 V on the latch clock pairs
-Xbuftail buffer_tail nbias vss         vss sg13_lv_nmos w=32u l=0.5u  ng=16
-* wide for a low Vgs, the tail keeps 0.2 V at ss and 1.08 V
-Xbufp    clock_n     ckp   buffer_tail vss sg13_lv_nmos w=16u l=0.13u ng=8
-Xbufn    clock_p     ckn   buffer_tail vss sg13_lv_nmos w=16u l=0.13u ng=8
-Xrbufp   vddlo clock_p vss rhigh w=2u l=1.02u
-Xrbufn   vddlo clock_n vss rhigh w=2u l=1.02u
-
-* ----------------------------------------------------------------------------
 * Master-slave divider
 * ----------------------------------------------------------------------------
 * I is taken from the master and Q from the slave, which takes the master
 * state half a clock later, so I leads Q by 90 degrees.
-* 7 x nbias into 700 ohm per latch, about 0.4 V of swing
+* 7 x nbias into 700 ohm per latch, about 0.4 V of swing. The loads are rppd,
+* whose sheet mismatch is a third of rhigh's, which cut the latch duty error
+* at ss_cold from 2.1 to 0.4 ps.
 * The pairs run at about 25 uA/um. Denser pairs at 4 um had gm R below one
 * in the hold phase and the loop did not divide.
 Xmtail   master_tail  nbias    vss          vss sg13_lv_nmos w=28u l=0.5u  ng=14
-Xmclkt   master_track clock_p  master_tail  vss sg13_lv_nmos w=12u l=0.13u ng=6
-Xmclkh   master_hold  clock_n  master_tail  vss sg13_lv_nmos w=12u l=0.13u ng=6
+Xmclkt   master_track ckp      master_tail  vss sg13_lv_nmos w=12u l=0.13u ng=6
+Xmclkh   master_hold  ckn      master_tail  vss sg13_lv_nmos w=12u l=0.13u ng=6
 Xmdatp   master_n     slave_n  master_track vss sg13_lv_nmos w=12u l=0.13u ng=6
 Xmdatn   master_p     slave_p  master_track vss sg13_lv_nmos w=12u l=0.13u ng=6
 Xmholdp  master_n     master_p master_hold  vss sg13_lv_nmos w=12u l=0.13u ng=6
 Xmholdn  master_p     master_n master_hold  vss sg13_lv_nmos w=12u l=0.13u ng=6
-* Xrmn is drawn 5 nm longer than the other loads, so that a simulation
+* Xrmn is drawn 30 nm longer than the other loads, so that a simulation
 * without mismatch leaves the balanced point from a 1 mV offset, not from
 * rounding noise, and starts in the same state every run.
-Xrmp     vddlo master_p vss rhigh w=2u l=0.88u
-Xrmn     vddlo master_n vss rhigh w=2u l=0.885u
+Xrmp     vddlo master_p vss rppd w=2u l=5.15u
+Xrmn     vddlo master_n vss rppd w=2u l=5.18u
 
 Xstail   slave_tail   nbias    vss          vss sg13_lv_nmos w=28u l=0.5u  ng=14
-Xsclkt   slave_track  clock_n  slave_tail   vss sg13_lv_nmos w=12u l=0.13u ng=6
-Xsclkh   slave_hold   clock_p  slave_tail   vss sg13_lv_nmos w=12u l=0.13u ng=6
+Xsclkt   slave_track  ckn      slave_tail   vss sg13_lv_nmos w=12u l=0.13u ng=6
+Xsclkh   slave_hold   ckp      slave_tail   vss sg13_lv_nmos w=12u l=0.13u ng=6
 Xsdatp   slave_n      master_p slave_track  vss sg13_lv_nmos w=12u l=0.13u ng=6
 Xsdatn   slave_p      master_n slave_track  vss sg13_lv_nmos w=12u l=0.13u ng=6
 Xsholdp  slave_n      slave_p  slave_hold   vss sg13_lv_nmos w=12u l=0.13u ng=6
 Xsholdn  slave_p      slave_n  slave_hold   vss sg13_lv_nmos w=12u l=0.13u ng=6
-Xrsp     vddlo slave_p vss rhigh w=2u l=0.88u
-Xrsn     vddlo slave_n vss rhigh w=2u l=0.88u
+Xrsp     vddlo slave_p vss rppd w=2u l=5.15u
+Xrsn     vddlo slave_n vss rppd w=2u l=5.15u
 
 * ----------------------------------------------------------------------------
 * Output buffers
@@ -67,14 +60,14 @@ Xrsn     vddlo slave_n vss rhigh w=2u l=0.88u
 Xitail   i_tail     nbias    vss    vss sg13_lv_nmos w=20u l=0.5u  ng=10
 Xibufp   i_buffer_n master_p i_tail vss sg13_lv_nmos w=8u  l=0.13u ng=4
 Xibufn   i_buffer_p master_n i_tail vss sg13_lv_nmos w=8u  l=0.13u ng=4
-Xribufp  vddlo i_buffer_p vss rhigh w=2u l=2u
-Xribufn  vddlo i_buffer_n vss rhigh w=2u l=2u
+Xribufp  vddlo i_buffer_p vss rppd w=2u l=11.2u
+Xribufn  vddlo i_buffer_n vss rppd w=2u l=11.2u
 
 Xqtail   q_tail     nbias    vss    vss sg13_lv_nmos w=20u l=0.5u  ng=10
 Xqbufp   q_buffer_n slave_p  q_tail vss sg13_lv_nmos w=8u  l=0.13u ng=4
 Xqbufn   q_buffer_p slave_n  q_tail vss sg13_lv_nmos w=8u  l=0.13u ng=4
-Xrqbufp  vddlo q_buffer_p vss rhigh w=2u l=2u
-Xrqbufn  vddlo q_buffer_n vss rhigh w=2u l=2u
+Xrqbufp  vddlo q_buffer_p vss rppd w=2u l=11.2u
+Xrqbufn  vddlo q_buffer_n vss rppd w=2u l=11.2u
 
 * ----------------------------------------------------------------------------
 * CML-to-CMOS converters

@@ -7,17 +7,18 @@
 * ----------------------------------------------------------------------------
 * The phases are tapered up while they are still 50% square waves, and the AND
 * is placed one stage before the switch gate. A 25% pulse carried through a
-* longer chain shrank to nothing at ss_hot and ss_cold.
+* longer taper shrank to nothing at ss_hot and ss_cold, because the stages of a
+* lean taper have 45 to 60 ps edges there.
 .subckt mfe_pulse_buffer a y vdd vss
-* 30 um, a fan-out of about four on the divider output
-Xp1 mid a vdd vdd sg13_lv_pmos w=14.6u l=0.13u ng=7
-Xn1 mid a vss vss sg13_lv_nmos w=15.1u l=0.13u ng=8
+* 21 um on the converter output. The P/N ratio of this stage sets the duty
+* of the buffered phase, and so the pulse gap, at about 3.5 ps per um of
+* PMOS at tt and 8 ps at ss_cold.
+Xp1 mid a vdd vdd sg13_lv_pmos w=10.25u  l=0.13u ng=5
+Xn1 mid a vss vss sg13_lv_nmos w=11u     l=0.13u ng=5
 
-* fan-out of about four into two NAND inputs. Every pulse starts on a rising
-* phase and ends on a falling one, so the rise-fall skew of this stage moves
-* the pulse gap by about 2 ps per um of width at tt and 5 ps at ss_cold.
-Xp2 y mid vdd vdd sg13_lv_pmos w=31.8u l=0.13u ng=16
-Xn2 y mid vss vss sg13_lv_nmos w=28.2u l=0.13u ng=14
+* fan-out of about 3.5 into two NAND inputs and 80 fF of ring wire
+Xp2 y mid vdd vdd sg13_lv_pmos w=40u     l=0.13u ng=20
+Xn2 y mid vss vss sg13_lv_nmos w=36u     l=0.13u ng=18
 .ends mfe_pulse_buffer
 
 * ----------------------------------------------------------------------------
@@ -26,19 +27,21 @@ Xn2 y mid vss vss sg13_lv_nmos w=28.2u l=0.13u ng=14
 * Input a is the phase whose rising edge starts the pulse. It sits at the top
 * of the stack, next to the output.
 .subckt mfe_pulse_and a b y vdd vss
-* NAND2. The stack is the slow edge at ss and -20 C, where it alone grew the
-* gap from 12 to 35 ps; at 56.5 um it matches the PMOS rise closely enough
-* that the gap moves by only 5 ps between tt and ss_cold.
-Xpa nand a vdd vdd sg13_lv_pmos w=85.5u l=0.13u ng=43
-Xpb nand b vdd vdd sg13_lv_pmos w=85.5u l=0.13u ng=43
-Xna nand a mid vss sg13_lv_nmos w=56.5u l=0.13u ng=28
-Xnb mid  b vss vss sg13_lv_nmos w=56.5u l=0.13u ng=28
+* NAND2. The stack falls slower at ss and -20 C than the PMOS rises, so the
+* gap grows with the slow corners. The wide PMOS and the PMOS-light buffer
+* input share that tracking between them, and the gap moves by under 1 ps
+* from tt to ss_cold on the loaded extraction.
+Xpa nand a vdd vdd sg13_lv_pmos w=98u     l=0.13u ng=49
+Xpb nand b vdd vdd sg13_lv_pmos w=98u     l=0.13u ng=49
+Xna nand a mid vss sg13_lv_nmos w=40u     l=0.13u ng=20
+Xnb mid  b vss vss sg13_lv_nmos w=40u     l=0.13u ng=20
 
-* switch gate driver, 0.45 pF of gate and about 85 fF of gate line. A wider
-* PMOS shrinks the gap at tt more than twice as fast as at ss_cold, which
-* sets its width for about 9 ps of gap at tt against the 30-sample mismatch.
-Xpy y nand vdd vdd sg13_lv_pmos w=75u   l=0.13u ng=38
-Xny y nand vss vss sg13_lv_nmos w=55.8u l=0.13u ng=28
+* switch gate driver, fan-out of about one into the 175 um gate with the
+* PDK's layout allowance and 80 fF of gate line, for 25 ps edges at tt.
+* It is no wider because LO power at tt is spent, and 15% less let the
+* pulse collapse at ss_cold.
+Xpy y nand vdd vdd sg13_lv_pmos w=116u    l=0.13u ng=58
+Xny y nand vss vss sg13_lv_nmos w=58u     l=0.13u ng=29
 .ends mfe_pulse_and
 
 * ----------------------------------------------------------------------------
