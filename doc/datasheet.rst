@@ -579,6 +579,35 @@ decoupling is sized.
    SSB noise figure against RF frequency at the corner's temperature, model, ``make band`` at
    commit b12eec2.
 
+5.4 LO power
+------------
+
+The LO path draws its power from vddlo. The split at tt is given below. The divider figure
+comes from the divider testbench (``signoff sim signoff/mixer.toml divider --corner tt``,
+schematic, 3.94 mA at 1.2 V). The core figures come from a scratch deck of the schematic
+core with estimated wiring (75 fF per gate line, 80 fF per phase ring, 69 fF per NAND
+output), ideal quadrature phases through one converter output stage each and one supply per
+stage. The gate lines are the charge delivered into the four switch gates and their wiring.
+The whole LO path on the loaded extraction is the lo_power figure of section 5.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power at tt (mW)
+   * - Divider, CML latches and output buffers with the CML-to-CMOS converters
+     - 4.7
+   * - Phase buffers, first stage
+     - 1.8
+   * - Phase buffers, second stage (two NAND inputs and the ring each)
+     - 5.6
+   * - NAND2 gates
+     - 6.2
+   * - Last driver stages, without their gate lines
+     - 1.1
+   * - Gate lines and switch gates
+     - 3.4
+
 6. Views
 ========
 
@@ -610,6 +639,13 @@ The views of the IP that exist are listed below.
    * - Include file for a user's deck
      - spice/mfe.inc
      - SPICE source
+
+The merged extraction keeps the PDK's layout allowance (pre_layout=1) on every MOS device,
+because Magic's own capacitance extraction puts back only a fifth to a ninth of it. Magic's
+gate-to-diffusion coupling, about 9.5 fF per switch, is therefore counted twice. This is a
+small pessimism on loss, window, edge and power. The configuration of the core alone
+(signoff/core.toml) simulates Magic's extraction as it is, so that its gap row is judged on
+the light side.
 
 The extraction holds the capacitance of the core but not its wiring resistance, which was
 estimated from the drawn layout, as the note "Simulation cost of the extracted core" explains.
@@ -652,17 +688,18 @@ file works from any folder. ngspice looks for a relative .include in the current
 the deck's folder before the including file's folder, so neither may hold files of the same
 names as the cells.
 
-The deck below is the smallest complete one, with the kit under /opt/pdk and the project in
-/work/main. It finds the operating point of mfe_top at tt with the clock held and prints vcm,
-the IF levels and the supply currents.
+The deck below is the smallest complete one. PDK_ROOT stands for the folder of the kit and
+IP_ROOT for the project's folder, and both must be written out before the deck is run. It
+finds the operating point of mfe_top at tt with the clock held and prints vcm, the IF levels
+and the supply currents.
 
 ::
 
    * user deck: mfe_top operating point at tt, 1.2 V, 27 C, clock held
-   .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-   .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-   .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-   .include /work/main/spice/mfe.inc
+   .lib PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+   .lib PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+   .lib PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+   .include IP_ROOT/spice/mfe.inc
    .temp 27
 
    vdd    vdd    0     1.2
@@ -678,10 +715,10 @@ the IF levels and the supply currents.
    xdut   rf ckp ckn ifip ifin ifqp ifqn t0 t1 t2 t3 t4 vdd vddlo 0 mfe_top
 
    .control
-   pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-   pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-   pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-   pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+   pre_osdi PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+   pre_osdi PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+   pre_osdi PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+   pre_osdi PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
    pre_set strict_errorhandling
    set num_threads=1
    op
@@ -689,13 +726,22 @@ the IF levels and the supply currents.
    .endc
    .end
 
-The unit test tests/test_user_deck.py writes this deck, with each figure printed on a line of
-its own, into a temporary folder outside the project, with the kit's folder taken from
-PDK_ROOT. It runs ``ngspice -b`` there and checks that
-vcm lies between 0.1 and 0.5 V, that every IF pin is within 10 mV of it and that the vdd
-current lies between 0.45 and 0.65 mA. The test fails when ngspice is missing, the deck
-reports an error or a figure can't be read. The node vcmw is vcm behind its 53 ohm feed line,
-which carries no DC current.
+The unit test tests/test_user_deck.py writes this deck (tests/cases/user_deck.sp), with each
+figure printed on a line of its own, into a temporary folder outside the project, with the
+kit's folder taken from PDK_ROOT. It runs ``ngspice -b`` there and checks that vcm lies
+between 0.1 and 0.5 V, that every IF pin is within 10 mV of it and that the vdd current lies
+between 0.45 and 0.65 mA. The node vcmw is vcm behind its 53 ohm feed line, which carries no
+DC current.
+
+A second deck, tests/cases/user_deck_convert.sp, shows the IP converting at tt. It adds the
+3.8 GHz clock (0.3 V peak per side from 50 ohm), -30 dBm at 3.5 GHz from 50 ohm and the two
+acoustic filter models of benches/bvd_filter.spice into 200 ohm, runs 110 ns of transient
+and prints the loss to the I filter output and S11 from phasors over the last 10 ns. The same
+unit test runs it from a temporary folder and fails unless the loss lies between 8.5 and
+10.5 dB and S11 is at most -8 dB. It passed in the unit tests of the clean-clone run of
+commit f03373c, on the schematic of the core. That run checks the bounds and does not print
+the figures. On the cells of commit 8fa703f, before the LO chain was re-sized, the deck gave
+9.76 dB of loss and -13.9 dB of S11 at tt.
 
 8. Plots
 ========

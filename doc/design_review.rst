@@ -321,3 +321,53 @@ The table below gives each finding with its test or run.
      - Every sample must also peak at 95% of vddlo and conduct for 20% of the period
      - lo_peak_mismatch and lo_window_mismatch with 30 samples at tt, ff_cold and ss_cold
        (present)
+
+6. Review of a pulse generator with the AND at the front
+========================================================
+
+A new structure was proposed for the loaded core and reviewed by hand and with small
+ngspice decks, with only the specification and the plan. The phase buffers were to be
+removed, each converter output would drive two NAND2 inputs directly, and three inverters
+would taper each 25% pulse up to the switch gate. The review showed four faults, and the
+structure was not built. The chain keeps its phase buffers on the 50% phases and the AND one
+stage before the gate, re-sized for the loaded core (note "LO chain on the loaded core").
+The table below gives each finding with its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 24 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - At ss_cold and ss_hot the 25% pulse shrank at every stage of the taper (135 to 108,
+       85 and 60 ps at vdd/2), and the gate peaked at 0.45 to 0.80 V. Sizes that kept the
+       full swing overlapped by 36 to 42 ps.
+     - blocks lo_peak, lo_window, lo_gap and conv_loss at the slow corners
+     - Structure not built. Only the NAND and the last stage carry the narrow pulse.
+     - lopath peak_pct, window_pct and gap_ps at every corner (present); note "Pulse
+       collapse in a long driver chain"
+   * - P2
+     - A 20 ps edge at ss_cold needs a last stage of at least 80/175 um fed by a pre-driver
+       with 25 ps edges. A 55/120 um stage gave 28 ps.
+     - blocks lo_edge at ss_cold
+     - No fix within the LO power of P4. The last stage is 58/116 um, about fan-out one on
+       the loaded gate.
+     - lo_edge at every corner (present, open at the slow corners)
+   * - P3
+     - The chain alone gave a gap spread (sigma) of 3.9 ps at tt and 5.1 ps at ss_cold,
+       mostly from the PDK's per-device length and width mismatch, so a 21.5% window and a
+       gap of 2.5 sigma do not fit into one quarter period at ss_cold.
+     - blocks lo_window or lo_gap_mismatch at ss_cold
+     - Fewer stages carry the edges that set the gap, and the CML loads are rppd
+     - lo_gap_mismatch, lo_gap_mismatch_ff and lo_gap_mismatch_ss with 30 samples
+       (present)
+   * - P4
+     - The taper cost 4.5 times the power of the gate lines, about 26 mW in all at tt.
+     - blocks lo_power
+     - The CML clock buffer was removed, the tail mirror set to 15 um, and the chain sized
+       against the loaded gate within 24 mW
+     - lo_power at tt (present); the split of the LO power at tt in the datasheet
