@@ -101,7 +101,13 @@ The core's own wiring resistance is not in the extraction. It was estimated from
 layout at 0.03 to 0.30 ohm from the rf pin and to the IF pins per switch, and about 5 ohm
 along each gate line, as the note "Simulation cost of the extracted core" explains.
 
-CI_COST
+The cost of CI was not read from a finished run in this state. In the clean clone of
+f03373c with an empty HOME, the unit tests and the core's configuration took 11 minutes of
+wall time and 19 CPU minutes on 8 cores, and the front end's configuration was still running
+after 38 minutes on a machine shared with other simulations, its lopath testbench at 44 of
+its 102 runs. With 30 mismatch samples at three corners, lopath alone is about 100 runs of
+one to two CPU minutes each, so all of CI is expected above the 150 CPU minutes that the plan
+allows. The longest single runs are the blocker searches.
 
 ## 3. Use
 
