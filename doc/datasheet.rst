@@ -364,6 +364,10 @@ its first lines. A source of extracted core means that mfe_core was simulated fr
 extraction and every other block from its schematic. Noise figures are estimates from .noise
 and .ac, because ngspice has no periodic noise analysis.
 
+The table below is still that of the sign-off run of commit 46bdce1, before the LO chain
+was re-sized for the loaded core, and was not generated again. The figures of the loaded
+core are in the README, section 2, and the rows it misses in signoff/pending.
+
 .. include:: datasheet_results.rst
 
 5.2 Harmonic-gain model

@@ -63,7 +63,8 @@ switch-and-driver core (mfe_core) was simulated from its layout, extracted for c
 with its fingers merged and with the PDK's layout allowance (pre_layout=1) kept on every MOS
 device. Magic's own gate-to-diffusion coupling, about 9.5 fF per switch, is then counted
 twice, a small pessimism on loss, window, edge and LO power. Every other block was simulated
-as its schematic. The full table of rows, generated from that run, is in the datasheet.
+as its schematic. The table of rows in the datasheet is still the one generated from the run
+of commit 46bdce1, before the LO chain was re-sized, and was not generated again.
 
 The frontend testbench gave these figures at each corner, extracted core.
 
