@@ -418,7 +418,7 @@ SWITCH_KIND, SWITCH_W, SWITCH_L, SWITCH_NG = DEVICES["Xsw"]
 units_per_switch = SWITCH_UNITS.count(0)
 unit_fingers = SWITCH_NG // units_per_switch
 if unit_fingers * units_per_switch != SWITCH_NG:
-    raise SystemExit(f"mfe_core: ng {SWITCH_NG} does not split into {units_per_switch} units")
+    fail(f"ng {SWITCH_NG} does not split into {units_per_switch} units")
 unit_finger = snap(SWITCH_W / SWITCH_NG)
 
 unit = mos_row(unit_cell, "Xsw", SWITCH_KIND, unit_finger, SWITCH_L, unit_fingers, 0.0, 0.0,
