@@ -32,11 +32,17 @@ xdcn  padn ckn cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------------
 xdiv  ckp ckn ip in qp qn nbias vddlo 0 mfe_divider
 xcore rf if0 if1 if2 if3 ip in qp qn vddlo 0 mfe_core
-rrf   rf  vcm 50
-rif0  if0 vcm 50
-rif1  if1 vcm 50
-rif2  if2 vcm 50
-rif3  if3 vcm 50
+
+* switch ports, 50 ohm to a copy of vcm
+* The gate kick-back through 50 ohm would pull the follower down, and it takes
+* about 30 ns to recover into 10 pF. In the IP the ports reach vcm through
+* 5 and 20 kohm feeds.
+evcm  vterm 0 vcm 0 1
+rrf   rf  vterm 50
+rif0  if0 vterm 50
+rif1  if1 vterm 50
+rif2  if2 vterm 50
+rif3  if3 vterm 50
 
 * ----------------------------------------------------------------------------
 * switch replica for the conduction level, gate low through the transient
@@ -58,8 +64,8 @@ if vcm_v < 0.05 or vcm_v > 0.6
   quit 1
 end
 
-* Settle for 12 ns, then keep eight whole LO cycles.
-tran 0.5p 16.2105n 12n 1p
+* Settle for 7 ns, then keep eight whole LO cycles.
+tran 0.5p 11.2105n 7n 1p
 set wr_singlescale
 set wr_vecnames
 wrdata lopath.txt v(vddlo) i(vddlo) v(vcm) v(xcore.lo0) v(xcore.lo1) v(xcore.lo2) v(xcore.lo3)

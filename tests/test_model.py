@@ -4,6 +4,8 @@
 import math
 import unittest
 
+from unittest import mock
+
 from pathlib import Path
 
 import numpy as np
@@ -206,6 +208,28 @@ class BadInputs(unittest.TestCase):
         time, waveforms = ideal_waveforms()
         with self.assertRaises(model.ModelError):
             model.solve(resistive_network(), waveforms[:3], time, RF_HZ, LO_HZ, HARMONICS)
+
+
+class LopathDeck(unittest.TestCase):
+    DECK = "\n".join(["vclkp sourcep 0 sin(0  0.3 3.8g)", "vclkn sourcen 0 sin(0 -0.3 3.8g)",
+                      "tran 0.5p 11.2105n 7n 1p", ".end"])
+
+    def moved(self, deck, lo_hz):
+        with mock.patch.object(bench_model, "compose", return_value=deck):
+            return bench_model.lopath_deck(lo_hz).splitlines()
+
+    def test_settle_kept_and_eight_cycles(self):
+        lines = self.moved(self.DECK, 1.6e9)
+        self.assertIn("tran 0.5p 1.200000e-08 7n 1p", lines)
+        self.assertIn("vclkn sourcen 0 sin(0 -0.3 3.200000e+09)", lines)
+
+    def test_deck_without_transient(self):
+        with self.assertRaises(bench_model.BenchError):
+            self.moved(self.DECK.replace("tran", "* tran"), 1.6e9)
+
+    def test_deck_without_settle(self):
+        with self.assertRaises(bench_model.BenchError):
+            self.moved(self.DECK.replace(" 7n ", " 0 "), 1.6e9)
 
 
 if __name__ == "__main__":
