@@ -238,11 +238,12 @@ def lopath_deck(lo_hz):
     if lo_hz == LO_HZ:
         return text
     text, clocks = re.subn(r"(sin\(0\s+-?0\.3\s+)3\.8g\)", rf"\g<1>{2 * lo_hz:.6e})", text)
-    settle = re.search(r"^tran \S+ \S+ (\d+(?:\.\d+)?)n ", text, flags=re.M)
-    if clocks != 2 or not settle:
+    transient = re.search(r"^tran (\S+) \S+ (\d+(?:\.\d+)?)n (\S+)$", text, flags=re.M)
+    if clocks != 2 or not transient:
         raise BenchError("lopath deck: clock sources or transient line not found")
-    stop = float(settle[1]) * 1e-9 + 8 / lo_hz
-    text, transients = re.subn(r"^tran .*$", f"tran 0.5p {stop:.6e} {settle[1]}n 1p", text, flags=re.M)
+    step, settle, largest = transient.groups()
+    stop = float(settle) * 1e-9 + 8 / lo_hz
+    text, transients = re.subn(r"^tran .*$", f"tran {step} {stop:.6e} {settle}n {largest}", text, flags=re.M)
     if transients != 1:
         raise BenchError("lopath deck: clock sources or transient line not found")
     return text

@@ -212,7 +212,7 @@ class BadInputs(unittest.TestCase):
 
 class LopathDeck(unittest.TestCase):
     DECK = "\n".join(["vclkp sourcep 0 sin(0  0.3 3.8g)", "vclkn sourcen 0 sin(0 -0.3 3.8g)",
-                      "tran 0.5p 11.2105n 7n 1p", ".end"])
+                      "tran 0.5p 11.2105n 7n 2p", ".end"])
 
     def moved(self, deck, lo_hz):
         with mock.patch.object(bench_model, "compose", return_value=deck):
@@ -220,7 +220,7 @@ class LopathDeck(unittest.TestCase):
 
     def test_settle_kept_and_eight_cycles(self):
         lines = self.moved(self.DECK, 1.6e9)
-        self.assertIn("tran 0.5p 1.200000e-08 7n 1p", lines)
+        self.assertIn("tran 0.5p 1.200000e-08 7n 2p", lines)
         self.assertIn("vclkn sourcen 0 sin(0 -0.3 3.200000e+09)", lines)
 
     def test_deck_without_transient(self):
