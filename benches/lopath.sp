@@ -34,9 +34,9 @@ xdiv  ckp ckn ip in qp qn nbias vddlo 0 mfe_divider
 xcore rf if0 if1 if2 if3 ip in qp qn vddlo 0 mfe_core
 
 * switch ports, 50 ohm to a copy of vcm
-* The gate kick-back through 50 ohm would pull the follower down, and it takes
-* about 30 ns to recover into 10 pF. In the IP the ports reach vcm through
-* 5 and 20 kohm feeds.
+* Through 50 ohm the gate kick-back pulls vcm down by 56 mV at tt, and it has
+* not recovered after 16 ns. In the IP the ports reach vcm through 5 and
+* 20 kohm feeds.
 evcm  vterm 0 vcm 0 1
 rrf   rf  vterm 50
 rif0  if0 vterm 50
