@@ -17,7 +17,10 @@ set wr_singlescale
 set wr_vecnames
 save v(rfsrc) v(rf) i(vrfin) v(oip) v(oin) v(oqp) v(oqn) v(vddlo) i(vddlo)
 * 100 ns of settling to 0.02 dB, then a 10 ns window of whole cycles
-tran 1p 110n 99n 2p
+* Steps of at most 4 ps read the loss 0.008 dB, S11 0.03 dB and LO power
+* 0.02 mW higher and the image rejection 59 in place of 64 dB, against 2 ps
+* steps at tt, for 0.6 of the run time.
+tran 1p 110n 99n 4p
 wrdata rec.txt v(rfsrc) v(rf) i(vrfin) v(oip) v(oin) v(oqp) v(oqn) v(vddlo) i(vddlo)
 .endc
 .end

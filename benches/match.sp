@@ -32,12 +32,13 @@ set wr_singlescale
 set wr_vecnames
 save v(rfsrc) v(rf) i(vrfin) v(oip) v(oin) v(oqp) v(oqn) v(vddlo) i(vddlo)
 
-tran 1p 110n 99n 2p
+* steps as in the frontend testbench
+tran 1p 110n 99n 4p
 wrdata rec_filter.txt v(rfsrc) v(rf) i(vrfin) v(oip) v(oin) v(oqp) v(oqn) v(vddlo) i(vddlo)
 
 alterparam load_filter = 0
 reset
-tran 1p 110n 99n 2p
+tran 1p 110n 99n 4p
 wrdata rec_resistor.txt v(rfsrc) v(rf) i(vrfin) v(oip) v(oin) v(oqp) v(oqn) v(vddlo) i(vddlo)
 .endc
 .end
