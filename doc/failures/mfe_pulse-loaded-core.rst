@@ -109,6 +109,12 @@ the frontend figure, or the lopath one where marked.
      - 10.01 dB, -10.9 dB
      - 20.6%, 4.9 ps, 37.3 ps, 105%
 
+The window, gap and edge figures of this table and of the trials come from the lopath
+testbench as it was then, with the switch ports tied to vcm. The testbench now holds vcm at
+its operating point (note "vcm still settling in the lopath testbench"), and reads the window
+0.2% lower, 21.67% at tt and 20.35% at ss_cold, with the gap and the edge unchanged within
+0.1 ps.
+
 The light extraction overlaps the pulses at ss_cold, so the configuration of the core alone,
 which simulates it, misses its gap row there (-3.1 ps). The loaded extraction is the one that
 every row of the front end reads.
