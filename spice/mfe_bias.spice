@@ -29,17 +29,24 @@ Xmst   ref   stb   vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 Xmpt   nbias pgate vdd  vdd sg13_lv_pmos w=15u l=0.5u ng=10
 Xmref  nbias nbias vss  vss sg13_lv_nmos w=4u  l=0.5u ng=2
 
-* replica current, 3.5 units, about 150 uA per um of replica width
-* The sink diode is wide so that Xmsink stays saturated at vcm = 0.15 V.
-Xmps   nrep  pgate vdd  vdd sg13_lv_pmos w=28u l=0.5u ng=14
-Xmnr   nrep  nrep  vss  vss sg13_lv_nmos w=16u l=0.5u ng=8
+* replica current, 1.25 units into the mirror
+Xmps   nrep    pgate vdd  vdd sg13_lv_pmos w=10u  l=0.5u  ng=5
+
+* sink mirror, 2.1 to 1
+* At the slow corners vcm is near 0.1 V and Xmsink is in triode, where a
+* plain mirror loses current as vcm falls. Xmcopy, half of Xmrep at about
+* half its current, holds the drain of Xmnr at a copy of vcm, so the ratio
+* also holds in triode. The wide mirror keeps nrep low enough for Xmps to
+* stay saturated at 1.08 V.
+Xmcopy nrep    vddlo vcmcopy vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xmnr   vcmcopy nrep  vss  vss sg13_lv_nmos w=16u  l=1u    ng=8
+Xmsink vcm     nrep  vss  vss sg13_lv_nmos w=34u  l=1u    ng=17
 
 * switch replica follower
 * Gate at vddlo, source at vcm and bulk at vss, as each switch sees them, so
-* vcm sits one replica Vgs below the pulse high level and the switch
-* overdrive holds R_sw near 7 ohm over process, supply and temperature.
-* 1.02 um centres R_sw between the crossings of the passives, 5.55 ohm
-* at ss with bcs resistors and 8.85 ohm at ff with wcs resistors
-Xmrep  vdd   vddlo vcm  vss sg13_lv_nmos w=1.02u l=0.13u ng=1
-Xmsink vcm   nrep  vss  vss sg13_lv_nmos w=16u l=0.5u ng=8
+* vcm sits one replica Vgs below the pulse high level. 1 um in two fingers,
+* the finger of Xmcopy, at about 145 uA holds R_sw within 5.6 to 6.7 ohm
+* over the corners and with the supplies apart. The lowest case, ss_cold,
+* keeps 5.5 ohm at the crossings with bcs resistors as well.
+Xmrep  vdd     vddlo vcm  vss sg13_lv_nmos w=1u   l=0.13u ng=2
 .ends mfe_bias
