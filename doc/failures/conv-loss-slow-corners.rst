@@ -182,3 +182,62 @@ step, for two reasons: no full sign-off run of it was made (the blocker, start-u
 model rows were not run), and the 30 mismatch samples at ss_cold found a gap below zero
 (note "LO gap under mismatch at ss_cold"). Both rows stay open in signoff/pending with the
 figures of the product.
+
+Fifth attempt: the replica sink at the slow corners
+---------------------------------------------------
+At ss_hot and ss_cold vcm sat at 0.12 to 0.14 V, where the sink of the replica was in
+triode. A plain mirror then gives less current as vcm falls, so the replica current at ss_hot
+was 0.81 of that at tt and R_sw rose to 7.42 ohm there. A replica narrowed to 0.8 um lowered
+the loss at ss_hot from 10.18 to 9.93 dB for 0.66 ohm less R_sw, about 0.37 dB per ohm, but
+took R_sw under the 5.5 ohm floor at ff_cold and at ss_cold with vddlo high.
+
+The product now holds the drain of the mirror diode at a copy of vcm. Xmcopy is half of the
+replica at about half its current, so the sink ratio holds in triode and the replica
+current barely moves over the corners. The table below gives each variant with its R_sw at
+the four corners, the least R_sw of the twelve supply cases, and the loss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - R_sw tt / ss_hot / ss_cold / ff_cold (ohm)
+     - least R_sw (ohm)
+     - conv_loss ss_hot / ss_cold (dB)
+   * - product before (b1d001e)
+     - 6.44 / 7.42 / 6.36 / 6.05
+     - 5.86, ss_cold, vddlo high
+     - 10.18 / 10.01
+   * - replica 0.8 um
+     - 5.59 / 6.76 / 5.76 / 5.28
+     - 5.08, ss_cold, vddlo high
+     - 9.93 / not run
+   * - sink 128 um and diode 36 um at L = 1 um, replica 1 um
+     - 6.06 / 6.83 / 5.94 / 5.67
+     - 5.57, ss_cold, vddlo high
+     - 9.96 / 9.85
+   * - mirror at a copy of vcm, two thirds of its current from a second loop on rhigh
+     - 6.23 / 6.15 / 5.87 / 5.95
+     - 5.84, ff_cold, vddlo high
+     - 9.70 / 9.83
+   * - product (mirror at a copy of vcm, rppd loop only)
+     - 6.57 / 6.58 / 5.59 / 6.39
+     - 5.59, ss_cold
+     - 9.86 / 9.72
+
+R_sw comes from ``signoff sim signoff/mixer.toml lopath --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0`` and the loss from ``signoff sim signoff/mixer.toml frontend --corner C``, with
+the core extracted from its layout and its fingers merged and the bias from its schematic.
+The loss of the product before is that of the sign-off run in the README.
+
+The second loop on rhigh gave the flattest R_sw, because its current rises with temperature,
+but rhigh moves by 25% between its corners. At the crossing ss_passives_bcs vcm fell below
+the 0.05 V at which the lopath testbench stops, and R_sw was 4.88 ohm with vddlo high
+(``signoff sim crossings/crossings.toml lopath --at vddlo_apart=-1,0,1``), so the loop was
+not kept. The product gives 5.59 to 7.41 ohm at the four crossings, with the supplies apart at the
+two ss crossings.
+
+With the product, conv_loss_supplies_apart is 9.73 dB at ss_cold and 9.88 dB at ss_hot, S11
+is -10.35 dB at tt and lo_power 23.71 mW at tt. The conduction window at ss_cold rises from
+20.34% to 20.96%, the gap at tt is 4.58 ps and the start-up at ss_cold 28.3 ns. vcm is
+0.080 V at ss_cold and 0.053 V at ss_passives_bcs, below the plan's 0.1 V. The blocker, noise
+and model rows and the mismatch rows were not run on this circuit.
