@@ -46,7 +46,7 @@ Xmsink vcm     nrep  vss  vss sg13_lv_nmos w=34u  l=1u    ng=17
 * Gate at vddlo, source at vcm and bulk at vss, as each switch sees them, so
 * vcm sits one replica Vgs below the pulse high level. 1 um in two fingers,
 * the finger of Xmcopy, at about 145 uA holds R_sw within 5.6 to 6.7 ohm
-* over the corners and with the supplies apart. The lowest case, ss_cold,
-* keeps 5.5 ohm at the crossings with bcs resistors as well.
+* over the corners and the supplies apart, and above 5.5 ohm at the ss
+* crossing with bcs resistors.
 Xmrep  vdd     vddlo vcm  vss sg13_lv_nmos w=1u   l=0.13u ng=2
 .ends mfe_bias
