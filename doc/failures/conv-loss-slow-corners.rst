@@ -236,8 +236,10 @@ the 0.05 V at which the lopath testbench stops, and R_sw was 4.88 ohm with vddlo
 not kept. The product gives 5.59 to 7.41 ohm at the four crossings, with the supplies apart at the
 two ss crossings.
 
-With the product, conv_loss_supplies_apart is 9.73 dB at ss_cold and 9.88 dB at ss_hot, S11
-is -10.35 dB at tt and lo_power 23.71 mW at tt. The conduction window at ss_cold rises from
-20.34% to 20.96%, the gap at tt is 4.58 ps and the start-up at ss_cold 28.3 ns. vcm is
-0.080 V at ss_cold and 0.053 V at ss_passives_bcs, below the plan's 0.1 V. The blocker, noise
-and model rows and the mismatch rows were not run on this circuit.
+With the product, conv_loss_supplies_apart is 9.73 dB at ss_cold and 9.88 dB at ss_hot, S11 is
+-10.35 dB at tt and lo_power 23.71 mW at tt. The conduction window at ss_cold rises from 20.34%
+to 20.96%, the gap at tt is 4.58 ps and the start-up at ss_cold 28.3 ns. vcm is 0.080 V at
+ss_cold and 0.053 V at ss_passives_bcs, below the 0.1 V floor of the plan. A blocker at -10 dBm
+swings the switch nodes by about 70 mV, so they stay above -20 mV there and the junctions to
+the bulk stay off. The blocker rows at the slow corners are the check. The blocker, noise and
+model rows and the mismatch rows were not run on this circuit.
