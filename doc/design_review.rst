@@ -371,3 +371,27 @@ The table below gives each finding with its test or run.
      - The CML clock buffer was removed, the tail mirror set to 15 um, and the chain sized
        against the loaded gate within 24 mW
      - lo_power at tt (present); the split of the LO power at tt in the datasheet
+
+7. Replica bias below the floor of vcm
+======================================
+
+The replica bias that holds its sink current in triode lowers R_sw at the slow corners, and
+with it vcm, to 0.080 V at ss_cold and 0.053 V at the crossing ss_passives_bcs, below the
+0.1 V of the plan. The case was worked through against the blocker swing, as given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 24 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - A blocker at -10 dBm swings the switch nodes by about 70 mV, so at vcm = 0.053 V they
+       reach about -20 mV, where the junctions to the bulk are still off.
+     - none found, the margin to the blocker row is narrower at the slow corners
+     - None. The floor is kept only where R_sw needs it.
+     - blocker_130m at ss_hot and ss_cold; lopath at the crossings with the supplies
+       apart, note "Conversion loss at the slow corners", fifth attempt
