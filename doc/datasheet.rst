@@ -39,7 +39,7 @@ IP.
                                ▲
                                │ lo0 to lo3, 25% pulses at 1.9 GHz
                                │
-    ckp, ckn ──┤├── CML buffer ── CML divide-by-two ── CML to CMOS ── AND gates ── drivers
+    ckp, ckn ──┤├── CML divide-by-two ── CML to CMOS ── phase buffers ── AND gates ── drivers
                1 pF
 
     replica bias ── vcm to the RF node and the tank centre taps, tail bias of the CML stages
@@ -57,7 +57,8 @@ The IP is built from the cells listed below. Each cell is one SPICE file.
    * - mfe_pulse
      - Phase buffers, four AND gates and the switch drivers, on vddlo
    * - mfe_divider
-     - CML clock buffer, master-slave divide-by-two and CML-to-CMOS converters
+     - Master-slave CML divide-by-two clocked from the pins, CML output buffers and CML-to-CMOS
+       converters
    * - mfe_bias
      - Vgs-over-R reference, CML tail bias and the switch replica that sets vcm
    * - mfe_tankcap

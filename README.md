@@ -20,7 +20,7 @@ rf ─┤├─────────────────●── sw0 ─
                        ├── sw1 ── ifqp ──●───── tank Q, same as I ─────────────────────── filter Q ── 200 ohm
                        └── sw3 ── ifqn ──●
                              ▲ lo0..lo3 (lo0 = I&Qb, lo1 = I&Q, lo2 = Ib&Q, lo3 = Ib&Qb; I leads Q)
-ckp/ckn ─┤├─ CML buffer ─ CML ÷2 ─ CML-to-CMOS (I, Ib, Q, Qb) ─ AND x4 ─ drivers x4 ─┘
+ckp/ckn ─┤├─ CML ÷2 ─ CML-to-CMOS (I, Ib, Q, Qb) ─ phase buffers ─ AND x4 ─ drivers x4 ─┘
 replica bias ─ vcm (one switch Vgs below vddlo), nbias
 ```
 
@@ -30,7 +30,7 @@ The cells are listed in the table below. Each analog cell is one SPICE file in `
 |---|---|
 | mfe_switch | four NMOS switches, 175 um each, bulk at vss |
 | mfe_pulse | phase buffers, four AND gates and switch drivers on vddlo |
-| mfe_divider | CML clock buffer, master-slave divide-by-two, CML-to-CMOS converters |
+| mfe_divider | master-slave CML divide-by-two clocked from the pins, CML output buffers, CML-to-CMOS converters |
 | mfe_bias | Vgs-over-R reference, CML tail bias and switch-replica common mode |
 | mfe_tankcap | cap_cmim bank of one IF port, 5-bit binary plus fixed part, p to n |
 | mfe_coil | lumped model of the centre-tapped coil, the one non-kit element |
