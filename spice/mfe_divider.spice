@@ -54,20 +54,22 @@ Xrsn     vddlo slave_n vss rppd w=2u l=5.15u
 * ----------------------------------------------------------------------------
 * Output buffers
 * ----------------------------------------------------------------------------
-* 5 x nbias into 1.5 kohm, about 0.55 V of swing, pairs at 27 uA/um
+* 3 x nbias into 2.5 kohm, about 0.55 V of swing, pairs at 16 uA/um
 * The latch swing alone leaves the self-biased inverters in weak inversion
 * at ss, -20 C and 1.08 V, where the outputs stopped toggling.
-Xitail   i_tail     nbias    vss    vss sg13_lv_nmos w=20u l=0.5u  ng=10
+* The load is raised as the current is cut, so the swing stays. The 0.4 mW
+* saved pays for the output ties of the converters.
+Xitail   i_tail     nbias    vss    vss sg13_lv_nmos w=12u l=0.5u  ng=6
 Xibufp   i_buffer_n master_p i_tail vss sg13_lv_nmos w=8u  l=0.13u ng=4
 Xibufn   i_buffer_p master_n i_tail vss sg13_lv_nmos w=8u  l=0.13u ng=4
-Xribufp  vddlo i_buffer_p vss rppd w=2u l=11.2u
-Xribufn  vddlo i_buffer_n vss rppd w=2u l=11.2u
+Xribufp  vddlo i_buffer_p vss rppd w=2u l=18.7u
+Xribufn  vddlo i_buffer_n vss rppd w=2u l=18.7u
 
-Xqtail   q_tail     nbias    vss    vss sg13_lv_nmos w=20u l=0.5u  ng=10
+Xqtail   q_tail     nbias    vss    vss sg13_lv_nmos w=12u l=0.5u  ng=6
 Xqbufp   q_buffer_n slave_p  q_tail vss sg13_lv_nmos w=8u  l=0.13u ng=4
 Xqbufn   q_buffer_p slave_n  q_tail vss sg13_lv_nmos w=8u  l=0.13u ng=4
-Xrqbufp  vddlo q_buffer_p vss rppd w=2u l=11.2u
-Xrqbufn  vddlo q_buffer_n vss rppd w=2u l=11.2u
+Xrqbufp  vddlo q_buffer_p vss rppd w=2u l=18.7u
+Xrqbufn  vddlo q_buffer_n vss rppd w=2u l=18.7u
 
 * ----------------------------------------------------------------------------
 * CML-to-CMOS converters
@@ -143,27 +145,29 @@ Xpqnnb    qn_pre qn_mid vss   vss   sg13_lv_nmos w=1.5u l=0.13u ng=1
 Xpqnpa    qn_pre qn_mid vddlo vddlo sg13_lv_pmos w=3u   l=0.13u ng=1
 Xpqnpb    qn_pre qn_mid vddlo vddlo sg13_lv_pmos w=3u   l=0.13u ng=1
 
-* complement ties, a third of the taper stage
+* complement ties, 0.4 of the taper stage
 * The rising edge of each line is pulled onto the falling edge of its
 * complement, which cancels the unequal rise and fall delays of the chain.
 * They sit on the full-swing taper nodes, because on the gain-stage nodes
 * at ss they held the lines against the weakly driven inverters.
-Xxipna    in_pre ip_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xxipnb    in_pre ip_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xxippa    in_pre ip_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
-Xxippb    in_pre ip_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
-Xxinna    ip_pre in_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xxinnb    ip_pre in_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xxinpa    ip_pre in_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
-Xxinpb    ip_pre in_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
-Xxqpna    qn_pre qp_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xxqpnb    qn_pre qp_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xxqppa    qn_pre qp_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
-Xxqppb    qn_pre qp_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
-Xxqnna    qp_pre qn_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xxqnnb    qp_pre qn_pre vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xxqnpa    qp_pre qn_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
-Xxqnpb    qp_pre qn_pre vddlo vddlo sg13_lv_pmos w=1u   l=0.13u ng=1
+* Drawn 20% above a third, because the output ties below widen the gap at
+* ss_hot and these narrow it back.
+Xxipna    in_pre ip_pre vss   vss   sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xxipnb    in_pre ip_pre vss   vss   sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xxippa    in_pre ip_pre vddlo vddlo sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xxippb    in_pre ip_pre vddlo vddlo sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xxinna    ip_pre in_pre vss   vss   sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xxinnb    ip_pre in_pre vss   vss   sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xxinpa    ip_pre in_pre vddlo vddlo sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xxinpb    ip_pre in_pre vddlo vddlo sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xxqpna    qn_pre qp_pre vss   vss   sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xxqpnb    qn_pre qp_pre vss   vss   sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xxqppa    qn_pre qp_pre vddlo vddlo sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xxqppb    qn_pre qp_pre vddlo vddlo sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xxqnna    qp_pre qn_pre vss   vss   sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xxqnnb    qp_pre qn_pre vss   vss   sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xxqnpa    qp_pre qn_pre vddlo vddlo sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xxqnpb    qp_pre qn_pre vddlo vddlo sg13_lv_pmos w=1.2u l=0.13u ng=1
 
 * output stage, 25 to 55 ps edges into one phase buffer and its line
 Xoipna    ip ip_pre vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2
@@ -182,4 +186,26 @@ Xoqnna    qn qn_pre vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2
 Xoqnnb    qn qn_pre vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2
 Xoqnpa    qn qn_pre vddlo vddlo sg13_lv_pmos w=8u l=0.13u ng=4
 Xoqnpb    qn qn_pre vddlo vddlo sg13_lv_pmos w=8u l=0.13u ng=4
+
+* output ties, a fifth of the output stage
+* Each output is pulled onto the opposite edge of its complement, which takes
+* up most of the delay mismatch of the taper and the output stage. Between
+* them and the taper ties, the gap spread from the divider's own devices
+* falls from about 1.9 to 1.2 ps at tt.
+Xyipna    in ip vss   vss   sg13_lv_nmos w=0.75u l=0.13u ng=1
+Xyipnb    in ip vss   vss   sg13_lv_nmos w=0.75u l=0.13u ng=1
+Xyippa    in ip vddlo vddlo sg13_lv_pmos w=1.5u  l=0.13u ng=1
+Xyippb    in ip vddlo vddlo sg13_lv_pmos w=1.5u  l=0.13u ng=1
+Xyinna    ip in vss   vss   sg13_lv_nmos w=0.75u l=0.13u ng=1
+Xyinnb    ip in vss   vss   sg13_lv_nmos w=0.75u l=0.13u ng=1
+Xyinpa    ip in vddlo vddlo sg13_lv_pmos w=1.5u  l=0.13u ng=1
+Xyinpb    ip in vddlo vddlo sg13_lv_pmos w=1.5u  l=0.13u ng=1
+Xyqpna    qn qp vss   vss   sg13_lv_nmos w=0.75u l=0.13u ng=1
+Xyqpnb    qn qp vss   vss   sg13_lv_nmos w=0.75u l=0.13u ng=1
+Xyqppa    qn qp vddlo vddlo sg13_lv_pmos w=1.5u  l=0.13u ng=1
+Xyqppb    qn qp vddlo vddlo sg13_lv_pmos w=1.5u  l=0.13u ng=1
+Xyqnna    qp qn vss   vss   sg13_lv_nmos w=0.75u l=0.13u ng=1
+Xyqnnb    qp qn vss   vss   sg13_lv_nmos w=0.75u l=0.13u ng=1
+Xyqnpa    qp qn vddlo vddlo sg13_lv_pmos w=1.5u  l=0.13u ng=1
+Xyqnpb    qp qn vddlo vddlo sg13_lv_pmos w=1.5u  l=0.13u ng=1
 .ends mfe_divider
