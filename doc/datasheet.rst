@@ -194,7 +194,7 @@ The pins of mfe_top and their electrical data are listed below.
      -
 
 The DC levels and supply currents below are given with the run that measured them. The
-user-deck test of section 7 ran on the cells of commit 46bdce1 with ngspice 45, every cell
+first user deck of section 7 ran on the cells of commit ce7a62f with ngspice 45, every cell
 from its schematic, at tt, 1.2 V and 27 C, with the clock pins held at 0 V and trim code 16.
 
 .. list-table::
@@ -205,14 +205,14 @@ from its schematic, at tt, 1.2 V and 27 C, with the clock pins held at 0 V and t
      - Value
      - Run
    * - vcm, DC level of rf and the IF pins
-     - 0.277 V
-     - user-deck test, schematic
+     - 0.267 V
+     - first user deck, schematic
    * - vdd current
-     - 0.544 mA
-     - user-deck test, schematic
+     - 0.467 mA
+     - first user deck, schematic
    * - vddlo current, clock held
-     - 5.01 mA
-     - user-deck test, schematic
+     - 4.18 mA
+     - first user deck, schematic
    * - vddlo current, 3.8 GHz clock
      - 15.2 mA
      - lo_power of 18.29 mW at 1.2 V, frontend testbench at tt, sign-off run of commit
@@ -743,10 +743,8 @@ A second deck, tests/cases/user_deck_convert.sp, shows the IP converting at tt. 
 acoustic filter models of benches/bvd_filter.spice into 200 ohm, runs 110 ns of transient
 and prints the loss to the I filter output and S11 from phasors over the last 10 ns. The same
 unit test runs it from a temporary folder and fails unless the loss lies between 8.5 and
-10.5 dB and S11 is at most -8 dB. It passed in the unit tests of the clean-clone run of
-commit f03373c, on the schematic of the core. That run checks the bounds and does not print
-the figures. On the cells of commit 8fa703f, before the LO chain was re-sized, the deck gave
-9.76 dB of loss and -13.9 dB of S11 at tt.
+10.5 dB and S11 is at most -8 dB. On the cells of commit ce7a62f, every cell from its schematic,
+the deck gave 9.39 dB of loss and -13.3 dB of S11 at tt.
 
 8. Plots
 ========
