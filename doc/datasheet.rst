@@ -214,9 +214,9 @@ from its schematic, at tt, 1.2 V and 27 C, with the clock pins held at 0 V and t
      - 4.18 mA
      - first user deck, schematic
    * - vddlo current, 3.8 GHz clock
-     - 15.2 mA
-     - lo_power of 18.29 mW at 1.2 V, frontend testbench at tt, sign-off run of commit
-       46bdce1, extracted core
+     - 19.6 mA
+     - lo_power of 23.58 mW at 1.2 V, frontend testbench at tt, sign-off run of commit
+       ce7a62f, loaded extraction of the core
 
 4. Trim procedure
 =================
@@ -243,8 +243,8 @@ into its load, and is driven by a differential AC current. The search then proce
    neighbouring code.
 
 A sweep over a wide band is avoided because the filter ripple adds zero crossings of its own in
-the passband. The codes found by the frontend testbench in the sign-off run of commit 46bdce1
-(extracted core) are listed below.
+the passband. The codes found by the frontend testbench in the sign-off run of commit ce7a62f
+(loaded extraction of the core) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -365,9 +365,9 @@ its first lines. A source of extracted core means that mfe_core was simulated fr
 extraction and every other block from its schematic. Noise figures are estimates from .noise
 and .ac, because ngspice has no periodic noise analysis.
 
-The table below is still that of the sign-off run of commit 46bdce1, before the LO chain
-was re-sized for the loaded core, and was not generated again. The figures of the loaded
-core are in the README, section 2, and the rows it misses in signoff/pending.
+The table below comes from the CI run of commit ce7a62f on a clean clone, with the core
+simulated from its loaded extraction (pre_layout=1 on every device). The rows it misses are
+listed with their reasons in signoff/pending.
 
 .. include:: datasheet_results.rst
 
@@ -412,9 +412,9 @@ model bench also runs the frontend transient at the corner and prints the absolu
 of the two conversion losses, gain_error_db.
 
 The figures of the model bench at each corner's own temperature, and the noise figure of the
-noise bench at 85 C, are listed below. They come from the sign-off run of commit 46bdce1, with
-the model fed by the extracted core and the transistor loss from the frontend transient with
-the extracted core.
+noise bench at 85 C, are listed below. They come from the CI run of commit ce7a62f, with
+the model fed by the loaded extraction of the core and the transistor loss from the frontend
+transient with the same extraction.
 
 .. list-table::
    :header-rows: 1
@@ -430,42 +430,42 @@ the extracted core.
      - NF at 85 C (dB)
    * - tt
      - 16
-     - 6.46
-     - 0.126
-     - 9.39
-     - 9.53
-     - -12.7
-     - 9.85
+     - 6.57
+     - 0.128
+     - 9.46
+     - 9.57
+     - -11.4
+     - 10.17
    * - ss_hot
      - 10
-     - 7.32
-     - 0.103
-     - 9.83
-     - 9.99
-     - -12.8
-     - 10.33
+     - 6.58
+     - 0.093
+     - 9.76
+     - 9.88
+     - -11.3
+     - 10.28
    * - ss_cold
      - 10
-     - 7.21
-     - 0.097
-     - 10.10
-     - 10.34
-     - -12.7
-     - 10.33
+     - 5.59
+     - 0.101
+     - 9.53
+     - 9.68
+     - -11.4
+     - 10.28
    * - ff_cold
      - 24
-     - 5.86
-     - 0.143
-     - 9.11
-     - 9.23
-     - -12.0
-     - 9.59
+     - 6.39
+     - 0.137
+     - 9.35
+     - 9.47
+     - -11.3
+     - 10.18
 
-The model reads 0.12 to 0.24 dB less loss than the transistors, and 0.7 to 1.2 dB better S11
-than the frontend testbench (-11.55 to -12.06 dB). The model holds the switch capacitances of
+The model reads 0.11 to 0.14 dB less loss than the transistors, and 0.7 to 1.1 dB better S11
+than the frontend testbench (-10.30 to -10.64 dB). The model holds the switch capacitances of
 the off state at every instant, while an on switch also carries its channel charge, which is a
-likely part of both differences. At 85 C the network makes 58 to 64% of the output noise, the
-source 23 to 32% and the switches 10 to 13%. ss_hot and ss_cold give the same noise figure
+likely part of both differences. At 85 C the network makes 64% of the output noise, the source
+22 to 23% and the switches 13 to 14%. ss_hot and ss_cold give the same noise figure
 because the noise bench runs both at 85 C.
 
 The planted fault that leaves the coil centre taps without their 34 pF decoupling moved the
@@ -567,7 +567,8 @@ that the divider and the pulse gates no longer give full pulses: at ss_hot the g
 at 55% of vddlo at 2.3 GHz and one phase stays low from 2.5 GHz. The band that holds at every
 corner is therefore 2.5 to 3.7 GHz RF. Within it the model's loss stays under 10 dB at tt and
 ff_cold and passes 10 dB at ss_cold from 3.3 GHz (10.65 dB at 3.7 GHz). At 3.5 GHz the model
-reads 0.12 to 0.24 dB below the transistors (section 5.2). S11 is worst at 3.1 GHz (-8.0 dB at
+read 0.12 to 0.24 dB below the transistors in the sign-off run of that circuit. The band was
+not run again on the present circuit. S11 is worst at 3.1 GHz (-8.0 dB at
 ff_cold), where the n = 2 alias falls at 0.1 GHz, below the 0.3 GHz for which the centre-tap
 decoupling is sized.
 
@@ -755,24 +756,24 @@ full sign-off run, and the layout picture by ``make plots-layout``.
 
 .. figure:: plots/lo_pulses_tt.png
 
-   LO pulses at the switch gates at tt, lopath testbench, extracted core, sign-off run of
-   commit 46bdce1.
+   LO pulses at the switch gates at tt, lopath testbench, CI run of commit ce7a62f,
+   loaded extraction of the core.
 
 .. figure:: plots/lo_pulses_ss_cold.png
 
-   LO pulses at the switch gates at ss_cold, lopath testbench, extracted core, sign-off run of
-   commit 46bdce1.
+   LO pulses at the switch gates at ss_cold, lopath testbench, CI run of commit ce7a62f,
+   loaded extraction of the core.
 
 .. figure:: plots/if_output_corners.png
 
-   I filter output at every corner for -30 dBm at 3.5 GHz, frontend testbench, extracted
-   core, sign-off run of commit 46bdce1.
+   I filter output at every corner for -30 dBm at 3.5 GHz, frontend testbench, CI run
+   of commit ce7a62f, loaded extraction of the core.
 
 .. figure:: plots/blocker_desense.png
 
    Change of the small-tone gain against the blocker level at 130 MHz offset at tt, ss_hot and
    ss_cold, with the 1 dB desensitization line and the -10 dBm limit, blocker testbench,
-   extracted core, sign-off run of commit 46bdce1.
+   CI run of commit ce7a62f, loaded extraction of the core.
 
 .. figure:: plots/core_layout.png
 

@@ -57,58 +57,69 @@ an own ngspice deck.
 
 ## 2. Results
 
-Every figure below comes from one sign-off run of commit f03373c, `signoff run` on
-signoff/core.toml and signoff/mixer.toml in a clean clone with an empty HOME. The
-switch-and-driver core (mfe_core) was simulated from its layout, extracted for capacitance
-with its fingers merged and with the PDK's layout allowance (pre_layout=1) kept on every MOS
-device. Magic's own gate-to-diffusion coupling, about 9.5 fF per switch, is then counted
-twice, a small pessimism on loss, window, edge and LO power. Every other block was simulated
-as its schematic. The table of rows in the datasheet is still the one generated from the run
-of commit 46bdce1, before the LO chain was re-sized, and was not generated again.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ce7a62f with an
+empty HOME, on 8 cores, which runs `signoff run` on signoff/core.toml and
+signoff/mixer.toml. In every testbench of the front end the switch-and-driver core
+(mfe_core) was simulated from its layout, extracted for capacitance with its fingers merged
+and with the PDK's layout allowance (pre_layout=1) kept on every MOS device. This is called
+the loaded extraction below. Magic's own gate-to-diffusion coupling, about 9.5 fF per switch,
+is then counted twice, a small pessimism on loss, window, edge and LO power. Every other block
+was simulated as its schematic. The configuration of the core alone (core_gap) simulates
+Magic's extraction as it is, without the allowance. The rows of the control logic come from
+its RTL bench and its OpenROAD flow. The datasheet's table of rows (section 5.1) was
+generated from the same run.
 
-The frontend testbench gave these figures at each corner, extracted core.
+The frontend testbench gave these figures at each corner, loaded extraction.
 
 | Corner | conv_loss_db | s11_db | iq_irr_db | lo_power_mw |
 |---|---|---|---|---|
-| tt | 9.53 | -10.33 | 63.8 | 23.72 |
-| ss_hot | 10.18 | -10.73 | 51.4 | 17.31 |
-| ss_cold | 10.01 | -10.87 | 53.8 | 17.55 |
-| ff_cold | 9.41 | -10.26 | 50.4 | 30.04 |
+| tt | 9.57 | -10.32 | 55.0 | 23.58 |
+| ss_hot | 9.88 | -10.64 | 52.7 | 17.21 |
+| ss_cold | 9.68 | -10.63 | 57.2 | 17.42 |
+| ff_cold | 9.47 | -10.30 | 51.1 | 29.92 |
 
-The lopath testbench gave these figures at the switch gates, extracted core.
+The lopath testbench gave these figures at the switch gates, loaded extraction.
 
 | Corner | gap_ps | window_pct | edge_ps | peak_pct | r_sw_ohm |
 |---|---|---|---|---|---|
-| tt | 4.56 | 21.86 | 25.1 | 104.9 | 6.05 |
-| ss_hot | 6.59 | 20.78 | 39.6 | 102.4 | 7.07 |
-| ss_cold | 4.91 | 20.55 | 37.3 | 104.6 | 6.09 |
-| ff_cold | 6.68 | 21.86 | 17.6 | 104.4 | 5.71 |
+| tt | 4.54 | 21.61 | 24.9 | 104.9 | 6.57 |
+| ss_hot | 6.99 | 21.15 | 39.8 | 102.1 | 6.58 |
+| ss_cold | 4.47 | 21.07 | 37.4 | 104.5 | 5.59 |
+| ff_cold | 6.36 | 21.67 | 17.5 | 104.3 | 6.39 |
 
-The other rows of the specification met their limits in that run: s11_vs_resistors 0.80 dB,
-blocker_130m -2.52 dBm at tt (-0.42 dBm at ss_hot, -0.65 dBm at ss_cold), startup 28.8 ns at
-ss_cold, and lo_power 23.72 mW at tt. The rows that are not met are listed with their
-figures in `signoff/pending`, which CI prints. Conversion loss misses its limit at ss_hot
-(10.18 dB) and ss_cold (10.01 dB). At the slow corners the gate edges are 37 to 40 ps
-against the 20 ps of the row lo_edge, and the conduction window is 20.6% against 21.5%. The
-chain that would hold them needs about 4 mW more at tt than the LO power limit leaves, as
-the note "LO chain on the loaded core" records. Under mismatch at tt the least gap is
--2.7 ps and the least window 19.1%.
+The other rows met their limits in that run, every one on the loaded extraction:
+conv_loss_supplies_apart 9.69 dB at ss_cold, s11_vs_resistors 0.79 dB, blocker_130m -1.22 dBm
+at tt (-2.01 dBm at ss_hot, -1.70 dBm at ss_cold), the stretch row blocker_65m 1.97 dBm,
+nf_85c 10.28 dB at worst, model_agreement 0.14 dB at worst, startup 28.2 ns at ss_cold, R_sw
+5.59 to 6.64 ohm over the corners and the supplies apart, and lo_gap_mismatch_ff 1.39 ps. The
+control logic met its rows (no failed checks, no unknown outputs after reset, no routing
+violations, setup slack 4.57 ns and hold slack 0.135 ns).
 
-The LO pulses at the switch gates, the I output at every corner and the blocker
-desensitization plots in doc/plots are from the sign-off run of commit 46bdce1, before the
-chain was re-sized, and were not made again. The layout picture is of the present core.
+The rows that are not met are listed with their figures in `signoff/pending`, which CI
+prints. At the slow corners the gate edges are 37 to 40 ps against the 20 ps of lo_edge, and
+the conduction window is 21.1% against the 21.5% of lo_window. The chain that would hold
+them needs about 4 mW more at tt than the LO power limit leaves, as the note "LO chain on
+the loaded core" records. Under mismatch the least gap is -2.43 ps at tt and -8.92 ps at
+ss_cold, and at ss_cold one sample peaks at 93.1% of vddlo and another conducts for 14.8% of
+the period. The pulse block sets most of that spread (note "LO gap under mismatch on the
+loaded core"). The core alone overlaps its pulses by 3.1 ps at ss_cold on Magic's light
+extraction (core_gap).
+
+The LO pulses, the I output at every corner and the blocker desensitization plots in
+doc/plots come from the same run. The band plots come from `make band` at commit b12eec2
+and were not made again. The layout picture is of the present core.
 
 The core's own wiring resistance is not in the extraction. It was estimated from the drawn
 layout at 0.03 to 0.30 ohm from the rf pin and to the IF pins per switch, and about 5 ohm
 along each gate line, as the note "Simulation cost of the extracted core" explains.
 
-The cost of CI was not read from a finished run in this state. In the clean clone of
-f03373c with an empty HOME, the unit tests and the core's configuration took 11 minutes of
-wall time and 19 CPU minutes on 8 cores, and the front end's configuration was still running
-after 38 minutes on a machine shared with other simulations, its lopath testbench at 44 of
-its 102 runs. With 30 mismatch samples at three corners, lopath alone is about 100 runs of
-one to two CPU minutes each, so all of CI is expected above the 150 CPU minutes that the plan
-allows. The longest single runs are the blocker searches.
+In the same run `make test` took 36 minutes of wall time, and the commands of `.ci/run` took
+200 CPU minutes. The longest single run was the 65 MHz blocker search at 23 minutes of wall
+time, beside the three 130 MHz searches at 14.5 to 15.4 minutes. Both exceed the plan's
+budget of 150 CPU minutes for CI and 20 minutes for the longest run. The 102 runs of the
+lopath testbench took about 50 CPU minutes, after the testbench was made to settle in 7 ns
+with steps of at most 2 ps (note "vcm still settling in the lopath testbench"), and the
+frontend and match testbenches run with steps of at most 4 ps.
 
 ## 3. Use
 
