@@ -1,8 +1,9 @@
 * ============================================================================
 * blocker.inc  two-tone desensitization search, shared by the blocker decks
 * ============================================================================
-* The including deck sets fblk and the control variables window_length and
-* window_taper (0 for a coherent window, 1 for Blackman-Harris).
+* The including deck sets fblk and the control variables window_length,
+* window_taper (0 for a coherent window, 1 for Blackman-Harris) and
+* first_level (dBm).
 .include benches/ip.inc
 
 * RF source, 50 ohm: tone at -30 dBm and blocker in series
@@ -25,10 +26,11 @@ set wr_vecnames
 save v(ifip) v(ifin)
 
 * window
-* It opens once the filter has settled to 0.02 dB, and the reference takes
-* the same window as every level, so that what is left of the settling
-* cancels. A weight of average 1 over the window keeps the amplitude scale.
-set window_start = 100e-9
+* It opens at 50 ns. The reference takes the same window as every level, so
+* the filter's own settling cancels, and in 300 ns runs with a 100 ns window
+* the desensitization at 0 dBm moved by under 0.02 dB for any start from
+* 40 ns on. A weight of average 1 over the window keeps the amplitude scale.
+set window_start = 50e-9
 let window_stop = $window_start + $window_length
 let record_start = $window_start - 1e-9
 set window_end = $&window_stop
@@ -48,15 +50,17 @@ meas tran refsin avg vsin from=$window_start to=$window_end
 let reference = 2*sqrt(refcos^2 + refsin^2)
 set reference = $&reference
 
-* Levels start at -10 dBm and move by 10 dB, upwards while the tone holds
-* within 1 dB and downwards otherwise. From the second level on, the next
-* level is extrapolated from the last two, with the desensitization in dB taken
-* as a power law of the blocker power, and kept between 2 and 10 dB away. Once
-* the 1 dB point is bracketed the search stops, and it takes at most four
-* levels. No level is run above +10 dBm or below -40 dBm, where the post
-* script reports the last level as a bound. It takes every figure from the
-* records.
-set level = -10
+* Levels start at first_level and move upwards while the tone holds within
+* 1 dB and downwards otherwise. Both searches start at 0 dBm, near the 1 dB
+* point. The second level is aimed at 1.2 dB going up or 0.8 dB going down,
+* with the desensitization in dB taken as proportional to the blocker power,
+* so that it closes the bracket at once. Later levels are extrapolated from
+* the last two, with the desensitization a power law of the blocker power.
+* Every move is kept between 2 and 10 dB. Once the 1 dB point is bracketed the
+* search stops, and it takes at most four levels. No level is run above
+* +10 dBm or below -40 dBm, where the post script reports the last level as a
+* bound. It takes every figure from the records.
+set level = $first_level
 set step = 10
 set count = 0
 set previous_level = 0
@@ -96,6 +100,14 @@ while $count < 4
   end
 
   let move = $step
+  if $count = 1
+    if desense > 0.01
+      let move = 10*log10(1.2/desense)
+      if $step < 0
+        let move = 10*log10(0.8/desense)
+      end
+    end
+  end
   if $count > 1
     if desense > 0.01
       if $previous_desense > 0.01

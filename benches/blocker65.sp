@@ -6,6 +6,7 @@
 .control
 set window_length = 100e-9
 set window_taper = 1
+set first_level = 0
 .endc
 .include benches/blocker.inc
 .end

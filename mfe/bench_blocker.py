@@ -3,13 +3,18 @@
 # ============================================================================
 from pathlib import Path
 
-from mfe import bench_frontend, blocker, phasor, records
+from mfe import blocker, phasor, records
 from mfe.records import RecordError
 
 LO_HZ = 1.9e9
 TONE_RF_HZ = 3.5e9
-WINDOW_START_S = bench_frontend.WINDOW_START_S
+WINDOW_START_S = 50e-9
 MOST_LEVELS = 4
+
+# orders of the mixing products that must lie outside the window's main lobe
+BLOCKER_ORDER = 3
+TONE_ORDER = 2
+LO_HARMONICS = 7
 
 
 def tone_amplitude(record, tones_hz, start, stop, shape):
@@ -31,6 +36,26 @@ def tone_amplitude(record, tones_hz, start, stop, shape):
     raise ValueError(f"window shape {shape!r} is neither coherent nor blackman-harris")
 
 
+def mixing_products(blocker_rf_hz):
+    """Frequencies that the blocker makes with the tone and the LO harmonics.
+
+    The switches mix every harmonic of the LO with the blocker, its own
+    harmonics and the tone. At 130 MHz the products 2 fb - 3 fLO and
+    2 fRF - 2 fb + fLO fall 40 MHz from the tone IF.
+    """
+    products = set()
+    for blocker_order in range(-BLOCKER_ORDER, BLOCKER_ORDER + 1):
+        if blocker_order == 0:
+            continue
+        for tone_order in range(-TONE_ORDER, TONE_ORDER + 1):
+            for harmonic in range(-LO_HARMONICS, LO_HARMONICS + 1):
+                frequency = abs(blocker_order * blocker_rf_hz + tone_order * TONE_RF_HZ
+                                + harmonic * LO_HZ)
+                if frequency > 0:
+                    products.add(round(frequency))
+    return sorted(products)
+
+
 def level_of(record):
     levels = set(records.column(record, "level_dbm").round(6))
     if len(levels) != 1:
@@ -43,7 +68,7 @@ def evaluate(run_dir, offset_hz, window_s, shape):
     start = WINDOW_START_S
     stop = WINDOW_START_S + window_s
     tones = [TONE_RF_HZ, TONE_RF_HZ - LO_HZ]
-    with_blocker = tones + [TONE_RF_HZ + offset_hz, TONE_RF_HZ + offset_hz - LO_HZ]
+    with_blocker = tones + mixing_products(TONE_RF_HZ + offset_hz)
 
     # The reference takes the same window as the levels, so that the filter's
     # own settling cancels.
@@ -74,5 +99,6 @@ def evaluate(run_dir, offset_hz, window_s, shape):
 
 
 def post(run_dir):
-    # 6.5 bins apart in 50 ns, as the 65 MHz search in 100 ns
-    return evaluate(run_dir, 130e6, 50e-9, "blackman-harris")
+    # The products 40 MHz off the tone lie on the window's first null, 4 bins
+    # away in 100 ns. In 50 ns they were 2 bins away and beat with the tone.
+    return evaluate(run_dir, 130e6, 100e-9, "blackman-harris")

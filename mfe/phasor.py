@@ -80,8 +80,9 @@ def blackman_harris_phasor(time, values, frequency, start, stop):
 def check_resolved(frequency, others, start, stop):
     """Fail unless every other tone lies outside the window's main lobe."""
     for other in others:
+        # A tone on the first null, a whole 4 bins off, is rejected.
         bins = abs(other - frequency) * (stop - start)
-        if bins < MAIN_LOBE_BINS:
+        if bins < MAIN_LOBE_BINS - 1e-6:
             raise RecordError(
                 f"{other:g} Hz lies {bins:.2f} bins from {frequency:g} Hz, "
                 f"inside the {MAIN_LOBE_BINS}-bin main lobe")

@@ -15,8 +15,11 @@ TONE_IF_HZ = 1.6e9
 
 
 def write_record(path, stop_s, tone_amplitude, blocker_amplitude, blocker_if_hz,
-                 blocker_phase, level_dbm=None, seed=5, envelope_s=None):
-    """Two IF tones on uneven steps; envelope_s adds a decaying 20% on the tone."""
+                 blocker_phase, level_dbm=None, seed=5, envelope_s=None, spur=None):
+    """Two IF tones on uneven steps; envelope_s adds a decaying 20% on the tone.
+
+    spur is (amplitude, frequency, phase) of a third tone.
+    """
     generator = np.random.default_rng(seed)
     steps = generator.uniform(0.5, 1.5, int(stop_s / 4e-12))
     time = np.concatenate(([0.0], np.cumsum(steps)))
@@ -25,6 +28,10 @@ def write_record(path, stop_s, tone_amplitude, blocker_amplitude, blocker_if_hz,
         tone_amplitude = tone_amplitude * (1 + 0.2 * np.exp(-time / envelope_s))
     differential = (tone_amplitude * np.cos(2 * math.pi * TONE_IF_HZ * time + 0.3)
                     + blocker_amplitude * np.cos(2 * math.pi * blocker_if_hz * time + blocker_phase))
+    if spur is not None:
+        spur_amplitude, spur_hz, spur_phase = spur
+        differential = differential + spur_amplitude * np.cos(2 * math.pi * spur_hz * time
+                                                              + spur_phase)
     columns = {"time": time, "v(ifip)": 0.25 + differential / 2,
                "v(ifin)": 0.25 - differential / 2}
     if level_dbm is not None:
@@ -130,9 +137,45 @@ class TwoToneRecordTest(unittest.TestCase):
             early = bench_blocker.tone_amplitude(records.read(Path(folder) / "ref.txt"),
                                                  [3.5e9, 1.6e9], 60e-9, 70e-9, "coherent")
             late = bench_blocker.tone_amplitude(records.read(Path(folder) / "ref.txt"),
-                                                [3.5e9, 1.6e9], bench_blocker.WINDOW_START_S,
+                                                [3.5e9, 1.6e9], RECORD_S - 50e-9,
                                                 RECORD_S, "coherent")
             self.assertGreater(blocker.desense_db(early, late), 0.04)
+
+    def test_product_40_mhz_off_reads_no_desense(self):
+        # 2 fb - 3 fLO at the tone's amplitude, 1.56 GHz. The 100 ns window
+        # holds the tone in either phase of the product, while 50 ns, where the
+        # product lies 2 bins off, reads it as a change of the tone.
+        start = bench_blocker.WINDOW_START_S
+        short = []
+        for phase in (0.0, math.pi):
+            with self.subTest(phase=phase), tempfile.TemporaryDirectory() as folder:
+                path = Path(folder) / "blk.txt"
+                write_record(path, RECORD_S, 1e-2, 0.1, 1.73e9, 0.0, level_dbm=0,
+                             spur=(1e-2, 1.56e9, phase))
+                record = records.read(path)
+                windowed = bench_blocker.tone_amplitude(
+                    record, bench_blocker.mixing_products(3.63e9), start, start + 100e-9,
+                    "blackman-harris")
+                self.assertAlmostEqual(blocker.desense_db(1e-2, windowed), 0.0, delta=0.01)
+                differential = record["v(ifip)"] - record["v(ifin)"]
+                short.append(abs(phasor.blackman_harris_phasor(
+                    record["time"], differential, 1.6e9, start, start + 50e-9)))
+        self.assertGreater(abs(blocker.desense_db(short[0], short[1])), 1.0)
+
+    def test_window_of_50_ns_refuses_130_mhz(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_search(folder, 1.73e9, 0.0, [-10, 0], 2.0)
+            with self.assertRaisesRegex(RecordError, "1.56e[+]09 Hz lies 2.00 bins"):
+                bench_blocker.evaluate(folder, 130e6, 50e-9, "blackman-harris")
+
+    def test_products_of_both_searches(self):
+        products = bench_blocker.mixing_products(3.63e9)
+        self.assertIn(1_560_000_000, products)
+        self.assertIn(1_640_000_000, products)
+        self.assertIn(1_730_000_000, products)
+        self.assertNotIn(1_600_000_000, products)
+        nearest = min(abs(product - 1.6e9) for product in bench_blocker.mixing_products(3.565e9))
+        self.assertEqual(nearest, 65e6)
 
     def test_five_levels_fail(self):
         with tempfile.TemporaryDirectory() as folder:
