@@ -10,14 +10,16 @@
 * longer taper shrank to nothing at ss_hot and ss_cold, because the stages of a
 * lean taper have 45 to 60 ps edges there.
 .subckt mfe_pulse_buffer a y vdd vss
-* 21 um on the converter output. The P/N ratio of this stage sets the duty
-* of the buffered phase, and so the pulse gap, at about 3.5 ps per um of
-* PMOS at tt and 8 ps at ss_cold.
-Xp1 mid a vdd vdd sg13_lv_pmos w=10.25u  l=0.13u ng=5
+* 29.25 um on the converter output. The PMOS sets the duty of the buffered
+* phase, and so the pulse gap, at about 3.7 ps per um at tt and 7.6 ps at
+* ss_cold. The gap grows about twice as fast as the delays at the slow
+* corners, so it is set for 21.5% of window at ss rather than 5 ps at tt.
+Xp1 mid a vdd vdd sg13_lv_pmos w=18.25u  l=0.13u ng=10
 Xn1 mid a vss vss sg13_lv_nmos w=11u     l=0.13u ng=5
 
-* fan-out of about 3.5 into two NAND inputs and 80 fF of ring wire
-Xp2 y mid vdd vdd sg13_lv_pmos w=40u     l=0.13u ng=20
+* fan-out of about 3 into two NAND inputs and 80 fF of ring wire. The PMOS
+* is the wider because its rise starts the pulse.
+Xp2 y mid vdd vdd sg13_lv_pmos w=52u     l=0.13u ng=26
 Xn2 y mid vss vss sg13_lv_nmos w=36u     l=0.13u ng=18
 .ends mfe_pulse_buffer
 
@@ -25,23 +27,26 @@ Xn2 y mid vss vss sg13_lv_nmos w=36u     l=0.13u ng=18
 * AND gate and last driver stage
 * ----------------------------------------------------------------------------
 * Input a is the phase whose rising edge starts the pulse. It sits at the top
-* of the stack, next to the output.
+* of the stack, next to the output. Input b ends the pulse by falling.
 .subckt mfe_pulse_and a b y vdd vss
-* NAND2. The stack falls slower at ss and -20 C than the PMOS rises, so the
-* gap grows with the slow corners. The wide PMOS and the PMOS-light buffer
-* input share that tracking between them, and the gap moves by under 1 ps
-* from tt to ss_cold on the loaded extraction.
-Xpa nand a vdd vdd sg13_lv_pmos w=98u     l=0.13u ng=49
-Xpb nand b vdd vdd sg13_lv_pmos w=98u     l=0.13u ng=49
-Xna nand a mid vss sg13_lv_nmos w=40u     l=0.13u ng=20
-Xnb mid  b vss vss sg13_lv_nmos w=40u     l=0.13u ng=20
+* NAND2. Only Xpb pulls the output up, when b falls at the end of the pulse.
+* Input a falls a quarter period later, when the output is already high, so
+* Xpa only holds that level. It is kept small to unload the phase buffers
+* and the NAND output.
+Xpa nand a vdd vdd sg13_lv_pmos w=6u      l=0.13u ng=3
+
+* pulse end, about 50 ps at ss_hot into the driver
+Xpb nand b vdd vdd sg13_lv_pmos w=84u     l=0.13u ng=42
+
+* pulse start, 28 um effective
+Xna nand a mid vss sg13_lv_nmos w=56u     l=0.13u ng=28
+Xnb mid  b vss vss sg13_lv_nmos w=56u     l=0.13u ng=28
 
 * switch gate driver, fan-out of about one into the 175 um gate with the
-* PDK's layout allowance and 80 fF of gate line, for 25 ps edges at tt.
-* It is no wider because LO power at tt is spent, and 15% less let the
-* pulse collapse at ss_cold.
-Xpy y nand vdd vdd sg13_lv_pmos w=116u    l=0.13u ng=58
-Xny y nand vss vss sg13_lv_nmos w=58u     l=0.13u ng=29
+* PDK's layout allowance and 80 fF of gate line. The NMOS is wide for a sharp
+* fall, which keeps the window at ss above 21.5% for the gap set above.
+Xpy y nand vdd vdd sg13_lv_pmos w=112u    l=0.13u ng=56
+Xny y nand vss vss sg13_lv_nmos w=72u     l=0.13u ng=36
 .ends mfe_pulse_and
 
 * ----------------------------------------------------------------------------
