@@ -588,13 +588,13 @@ decoupling is sized.
 5.4 LO power
 ------------
 
-The LO path draws its power from vddlo. The split at tt is given below. The divider figure
-comes from the divider testbench (``signoff sim signoff/mixer.toml divider --corner tt``,
-schematic, 3.94 mA at 1.2 V). The core figures come from a scratch deck of the schematic
-core with estimated wiring (75 fF per gate line, 80 fF per phase ring, 69 fF per NAND
-output), ideal quadrature phases through one converter output stage each and one supply per
-stage. The gate lines are the charge delivered into the four switch gates and their wiring.
-The whole LO path on the loaded extraction is the lo_power figure of section 5.1.
+The LO path draws its power from vddlo. The split at tt is given below. It comes from a
+scratch copy of the lopath testbench at tt on the loaded extraction, in which each group of
+devices on vddlo has its own 0 V source, averaged over five LO cycles after 6 ns. The gate
+lines are the charge delivered into the four switch gates and their wiring while each driver
+PMOS is on, times vddlo and the LO frequency. The parts add up to 22.97 mW, the lo_power
+figure of the same testbench. Driving the core, the divider draws 4.13 mA, against 3.94 mA
+in the divider testbench with its own lighter load.
 
 .. list-table::
    :header-rows: 1
@@ -602,15 +602,15 @@ The whole LO path on the loaded extraction is the lo_power figure of section 5.1
    * - Part
      - Power at tt (mW)
    * - Divider, CML latches and output buffers with the CML-to-CMOS converters
-     - 4.7
+     - 5.0
    * - Phase buffers, first stage
-     - 1.8
+     - 2.4
    * - Phase buffers, second stage (two NAND inputs and the ring each)
-     - 5.6
+     - 4.6
    * - NAND2 gates
      - 6.2
    * - Last driver stages, without their gate lines
-     - 1.1
+     - 1.4
    * - Gate lines and switch gates
      - 3.4
 

@@ -354,8 +354,9 @@ The table below gives each finding with its test or run.
      - A 20 ps edge at ss_cold needs a last stage of at least 80/175 um fed by a pre-driver
        with 25 ps edges. A 55/120 um stage gave 28 ps.
      - blocks lo_edge at ss_cold
-     - No fix within the LO power of P4. The last stage is 58/116 um, about fan-out one on
-       the loaded gate.
+     - No fix within the LO power of P4. The last stage is 72/112 um, about fan-out one on
+       the loaded gate, and the NAND input that never starts an edge has a 6 um PMOS, which
+       unloads the buffers (note "LO gate edges on the loaded core").
      - lo_edge at every corner (present, open at the slow corners)
    * - P3
      - The chain alone gave a gap spread (sigma) of 3.9 ps at tt and 5.1 ps at ss_cold,
