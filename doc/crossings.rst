@@ -46,15 +46,15 @@ too, to build/crossings/summary.txt.
 2. Results
 ==========
 
-The table below gives the figures of ``make crossings`` run on commit fc9f80b, with the
-testbench and measurement repairs of commit aea6129 already in the working tree. The circuit
-is the one of the sign-off run in the README. The core was simulated from its extraction
-(fingers merged) and every other block from its schematic. Every testbench ran at every
-crossing.
+The table below gives the figures of ``make crossings`` run on the tree of commit 80653e7,
+the circuit whose CI run the README gives. The core was simulated from its loaded extraction
+(fingers merged, pre_layout=1) and every other block from its schematic. Every testbench
+ran at every crossing.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 14 14 14 14 14
+
    * - Figure
      - Limit
      - ss_cold_high
@@ -63,31 +63,31 @@ crossing.
      - ff_passives_wcs
    * - R_sw, supplies equal (ohm)
      - 5.5 to 9
-     - 7.18
-     - 6.46
-     - 6.47
-     - 8.46
+     - 5.83
+     - 7.41
+     - 5.86
+     - 7.33
    * - R_sw, vddlo 0.12 V low (ohm)
      - 5.5 to 9
-     - 7.51
-     - 6.52
-     - 6.48
-     - 8.85
+     - 5.88
+     - 7.54
+     - 5.85
+     - 7.55
    * - R_sw, vddlo 0.12 V high (ohm)
      - 5.5 to 9
-     - 7.06
-     - 6.08
-     - 5.55
-     - 8.28
+     - 5.74
+     - 7.39
+     - 5.59
+     - 7.17
    * - vcm (V)
      - 0.1 to 0.5 (plan)
-     - 0.363
-     - 0.174
-     - 0.0929
-     - 0.491
+     - 0.302
+     - 0.228
+     - 0.0529
+     - 0.453
    * - trim code
      - 1 to 30
-     - 11
+     - 10
      - 24
      - 23
      - 11
@@ -99,10 +99,10 @@ crossing.
      - 11.6
    * - CM impedance at 7.3 GHz (ohm)
      - under 50 (plan)
-     - 46.0
-     - 44.6
-     - 44.6
-     - 46.0
+     - 46.1
+     - 44.5
+     - 44.7
+     - 46.1
    * - CM impedance at 0.3 GHz (ohm)
      - under 50 (plan)
      - 27.3
@@ -111,58 +111,73 @@ crossing.
      - 27.3
    * - divider I duty (%)
      - recorded
-     - 50.1
      - 49.9
-     - 50.4
-     - 49.8
+     - 49.7
+     - 50.1
+     - 49.7
    * - divider quadrature error (deg)
      - recorded
-     - 0.0442
-     - 0.05
-     - 0.0242
-     - 0.053
-   * - pulse gap, ideal phases (ps)
+     - 0.0487
+     - 0.0539
+     - 0.0267
+     - 0.0541
+   * - pulse gap, ideal phases, schematic (ps)
      - at least 0
-     - 4.93
-     - 8.71
-     - 9.53
-     - 6.12
-   * - core gap, extracted (ps)
+     - -2.83
+     - 5.79
+     - 1.83
+     - 2.39
+   * - core gap, ideal phases, loaded extraction (ps)
      - at least 0
-     - 4.92
-     - 8.63
-     - 9.28
-     - 6.09
+     - -2.94
+     - 5.67
+     - 1.72
+     - 2.33
    * - LO path gap (ps)
      - at least 0
-     - 7.46
-     - 10.2
-     - 11.4
-     - 8.47
+     - 1.06
+     - 7.77
+     - 6.51
+     - 4.84
    * - conduction window (%)
-     - at least 20.5
-     - 21.1
-     - 22.1
-     - 21.0
-     - 21.4
+     - at least 21.5
+     - 22.28
+     - 21.78
+     - 22.28
+     - 21.90
+   * - lowest gate crest (% of vddlo)
+     - at least 95
+     - 105.9
+     - 104.2
+     - 104.5
+     - 104.6
    * - slowest gate edge (ps)
-     - recorded
-     - 18.1
-     - 21.0
-     - 30.0
-     - 13.2
+     - at most 20
+     - 20.6
+     - 23.4
+     - 33.0
+     - 15.4
    * - LO-path power (mW)
      - recorded
-     - 20.7
-     - 16.7
-     - 15.8
-     - 21.4
+     - 27.0
+     - 19.3
+     - 17.9
+     - 28.3
    * - start-up (ns)
      - at most 50
-     - 20.2
-     - 24.2
-     - 30.0
-     - 18.0
+     - 16.9
+     - 19.8
+     - 24.9
+     - 13.7
+
+The pulse block and the core, driven by ideal quadrature phases, overlap their pulses by 2.8 to
+2.9 ps at ss_cold_high, where the LO path with its divider and converters keeps a gap of 1.06
+ps. The share of each stage in that difference was not measured. The configuration of the core
+now holds its gap row at this crossing too. Magic's extraction as it is gives -0.89 ps there
+(``signoff run signoff/core.toml --only spec``), and the row is listed in signoff/pending. It
+can't be mended by a wider nominal gap, because the window at ss_hot and ss_cold (21.57%) has
+no margin left to the 21.5% of lo_window. The slowest gate edge misses the 20 ps of lo_edge at
+three crossings, as it does at the slow sign-off corners.
 
 3. Repairs
 ==========

@@ -744,8 +744,8 @@ A second deck, tests/cases/user_deck_convert.sp, shows the IP converting at tt. 
 acoustic filter models of benches/bvd_filter.spice into 200 ohm, runs 110 ns of transient
 and prints the loss to the I filter output and S11 from phasors over the last 10 ns. The same
 unit test runs it from a temporary folder and fails unless the loss lies between 8.5 and
-10.5 dB and S11 is at most -8 dB. On the cells of commit ce7a62f, every cell from its schematic,
-the deck gave 9.39 dB of loss and -13.3 dB of S11 at tt.
+10.5 dB and S11 is at most -8 dB. On the cells of commit 80653e7, every cell from its schematic,
+the deck gave 9.17 dB of loss and -12.5 dB of S11 at tt.
 
 8. Plots
 ========
