@@ -194,7 +194,7 @@ The pins of mfe_top and their electrical data are listed below.
      -
 
 The DC levels and supply currents below are given with the run that measured them. The
-first user deck of section 7 ran on the cells of commit ce7a62f with ngspice 45, every cell
+first user deck of section 7 ran on the cells of commit a7a56f9 with ngspice 45, every cell
 from its schematic, at tt, 1.2 V and 27 C, with the clock pins held at 0 V and trim code 16.
 
 .. list-table::
@@ -211,12 +211,12 @@ from its schematic, at tt, 1.2 V and 27 C, with the clock pins held at 0 V and t
      - 0.467 mA
      - first user deck, schematic
    * - vddlo current, clock held
-     - 4.18 mA
+     - 4.74 mA
      - first user deck, schematic
    * - vddlo current, 3.8 GHz clock
-     - 19.6 mA
-     - lo_power of 23.58 mW at 1.2 V, frontend testbench at tt, sign-off run of commit
-       ce7a62f, loaded extraction of the core
+     - 19.1 mA
+     - lo_power of 22.88 mW at 1.2 V, frontend testbench at tt, sign-off run of commit
+       a7a56f9, loaded extraction of the core
 
 4. Trim procedure
 =================
@@ -243,7 +243,7 @@ into its load, and is driven by a differential AC current. The search then proce
    neighbouring code.
 
 A sweep over a wide band is avoided because the filter ripple adds zero crossings of its own in
-the passband. The codes found by the frontend testbench in the sign-off run of commit ce7a62f
+the passband. The codes found by the frontend testbench in the sign-off run of commit a7a56f9
 (loaded extraction of the core) are listed below.
 
 .. list-table::
@@ -365,7 +365,7 @@ its first lines. A source of extracted core means that mfe_core was simulated fr
 extraction and every other block from its schematic. Noise figures are estimates from .noise
 and .ac, because ngspice has no periodic noise analysis.
 
-The table below comes from the CI run of commit ce7a62f on a clean clone, with the core
+The table below comes from the CI run of commit a7a56f9 on a clean clone, with the core
 simulated from its loaded extraction (pre_layout=1 on every device). The rows it misses are
 listed with their reasons in signoff/pending.
 
@@ -382,7 +382,7 @@ dissertation "Impedance- and Spatial-Domain Aliasing in Interference Management 
 (Appendix A), with measured pulses in place of ideal 25% switching and with the coupled I and
 Q ports of the IP. To first order it reduces to Z_in = R_sw + sum of gamma_n Z(f_RF - n f_LO),
 where gamma_n is N times the squared Fourier coefficient of the switching function R_sw g_k(t).
-An ideal 25% pulse gives gamma_1 = 2/pi^2 = 0.203. The measured pulses give 0.10 to 0.13,
+An ideal 25% pulse gives gamma_1 = 2/pi^2 = 0.203. The measured pulses give 0.11 to 0.15,
 because the conductance of each switch rises and falls with its gate over the whole edge.
 
 Every input comes from a block simulation at the corner, run by the same command bench
@@ -412,7 +412,7 @@ model bench also runs the frontend transient at the corner and prints the absolu
 of the two conversion losses, gain_error_db.
 
 The figures of the model bench at each corner's own temperature, and the noise figure of the
-noise bench at 85 C, are listed below. They come from the CI run of commit ce7a62f, with
+noise bench at 85 C, are listed below. They come from the CI run of commit a7a56f9, with
 the model fed by the loaded extraction of the core and the transistor loss from the frontend
 transient with the same extraction.
 
@@ -431,41 +431,41 @@ transient with the same extraction.
    * - tt
      - 16
      - 6.57
-     - 0.128
+     - 0.136
+     - 9.33
      - 9.46
-     - 9.57
-     - -11.4
-     - 10.17
+     - -11.2
+     - 9.99
    * - ss_hot
      - 10
      - 6.58
-     - 0.093
-     - 9.76
-     - 9.88
+     - 0.110
+     - 9.58
+     - 9.73
      - -11.3
-     - 10.28
+     - 10.10
    * - ss_cold
      - 10
      - 5.59
-     - 0.101
-     - 9.53
-     - 9.68
-     - -11.4
-     - 10.28
+     - 0.119
+     - 9.35
+     - 9.54
+     - -11.3
+     - 10.10
    * - ff_cold
      - 24
      - 6.39
-     - 0.137
-     - 9.35
-     - 9.47
-     - -11.3
-     - 10.18
+     - 0.146
+     - 9.24
+     - 9.37
+     - -11.1
+     - 9.98
 
-The model reads 0.11 to 0.14 dB less loss than the transistors, and 0.7 to 1.1 dB better S11
-than the frontend testbench (-10.30 to -10.64 dB). The model holds the switch capacitances of
+The model reads 0.13 to 0.19 dB less loss than the transistors, and 0.9 to 1.0 dB better S11
+than the frontend testbench (-10.22 to -10.43 dB). The model holds the switch capacitances of
 the off state at every instant, while an on switch also carries its channel charge, which is a
-likely part of both differences. At 85 C the network makes 64% of the output noise, the source
-22 to 23% and the switches 13 to 14%. ss_hot and ss_cold give the same noise figure
+likely part of both differences. At 85 C the network makes 63 to 64% of the output noise, the
+source 23% and the switches 13%. ss_hot and ss_cold give the same noise figure
 because the noise bench runs both at 85 C.
 
 The planted fault that leaves the coil centre taps without their 34 pF decoupling moved the
@@ -482,7 +482,7 @@ and the corner's trim code, and at the corner's own temperature. Each point is a
 at that LO frequency and a network run, about 80 s. A point fails when the four phases do not
 run at the LO frequency or when the gates peak below 90% of vddlo, and its row keeps the
 reason. The table below gives conversion loss (dB), S11 (dB) and noise figure (dB) from the run
-of commit b12eec2, model fed by the extracted core.
+on the tree of commit a7a56f9, model fed by the loaded extraction of the core.
 
 .. list-table::
    :header-rows: 1
@@ -496,94 +496,92 @@ of commit b12eec2, model fed by the extracted core.
      - ff_cold
    * - 2.5
      - 0.9
-     - 9.04 / -9.2 / 8.95
-     - 9.30 / -9.8 / 9.76
-     - 9.40 / -10.0 / 8.79
-     - 8.88 / -8.7 / 8.29
+     - 9.07 / -8.7 / 8.98
+     - 9.12 / -8.8 / 9.58
+     - 9.00 / -8.6 / 8.42
+     - 9.02 / -8.5 / 8.42
    * - 2.7
      - 1.1
-     - 9.31 / -9.1 / 9.19
-     - 9.57 / -9.6 / 10.00
-     - 9.64 / -9.7 / 8.98
-     - 9.14 / -8.7 / 8.51
+     - 9.35 / -8.5 / 9.23
+     - 9.38 / -8.6 / 9.83
+     - 9.26 / -8.4 / 8.63
+     - 9.32 / -8.4 / 8.67
    * - 2.9
      - 1.3
-     - 9.40 / -9.6 / 9.29
-     - 9.64 / -10.1 / 10.10
-     - 9.71 / -10.3 / 9.05
-     - 9.23 / -9.0 / 8.60
+     - 9.39 / -8.9 / 9.28
+     - 9.44 / -9.0 / 9.90
+     - 9.30 / -8.8 / 8.68
+     - 9.35 / -8.6 / 8.70
    * - 3.1
      - 1.5
-     - 9.71 / -8.3 / 9.38
-     - 9.87 / -8.6 / 10.17
-     - 9.91 / -8.7 / 9.03
-     - 9.67 / -8.0 / 8.76
+     - 9.79 / -7.9 / 9.47
+     - 9.77 / -8.0 / 10.08
+     - 9.62 / -7.9 / 8.75
+     - 9.86 / -7.7 / 8.93
    * - 3.3
      - 1.7
-     - 9.62 / -15.8 / 9.42
-     - 9.91 / -15.8 / 10.32
-     - 10.07 / -15.9 / 9.27
-     - 9.45 / -15.0 / 8.67
+     - 9.56 / -14.0 / 9.38
+     - 9.65 / -13.9 / 10.09
+     - 9.46 / -13.9 / 8.73
+     - 9.55 / -14.0 / 8.77
    * - 3.5
      - 1.9
-     - 9.39 / -12.7 / 9.32
-     - 9.83 / -12.8 / 10.33
-     - 10.10 / -12.7 / 9.46
-     - 9.11 / -12.0 / 8.52
+     - 9.33 / -11.2 / 9.27
+     - 9.58 / -11.3 / 10.10
+     - 9.35 / -11.3 / 8.77
+     - 9.24 / -11.1 / 8.63
    * - 3.7
      - 2.1
-     - 9.39 / -11.9 / 9.35
-     - 9.98 / -11.5 / 10.50
-     - 10.65 / -10.2 / 10.01
-     - 9.15 / -11.8 / 8.60
+     - 9.41 / -11.1 / 9.38
+     - 9.83 / -10.7 / 10.36
+     - 9.58 / -10.9 / 9.02
+     - 9.32 / -11.3 / 8.76
    * - 3.9
      - 2.3
-     - 9.46 / -13.2 / 9.43
-     - 10.45 / -10.7 / 10.97
-     - LO out of band
-     - 9.26 / -13.9 / 8.72
+     - 9.52 / -12.4 / 9.50
+     - 10.40 / -10.1 / 10.93
+     - 10.19 / -10.4 / 9.59
+     - 9.44 / -13.0 / 8.90
    * - 4.1
      - 2.5
-     - 9.75 / -13.9 / 9.73
-     - LO out of band
-     - LO out of band
-     - 9.60 / -14.7 / 9.06
+     - 9.98 / -11.4 / 9.96
+     - failed, gates peak at 82%
+     - failed, gates peak at 73%
+     - 9.95 / -11.5 / 9.39
    * - 4.3
      - 2.7
-     - 10.62 / -10.0 / 10.59
-     - LO out of band
-     - LO out of band
-     - 10.38 / -10.0 / 9.83
+     - 10.94 / -7.9 / 10.91
+     - failed, gates peak at 53%
+     - failed, a phase does not run
+     - 10.76 / -7.8 / 10.17
    * - 4.5
      - 2.9
-     - 11.46 / -6.9 / 11.41
-     - LO out of band
-     - LO out of band
-     - 10.86 / -7.3 / 10.29
+     - 11.59 / -5.9 / 11.53
+     - failed, a phase does not run
+     - failed, a phase does not run
+     - 11.11 / -6.1 / 10.50
 
-The LO path reaches 2.9 GHz at tt and ff_cold, 2.3 GHz at ss_hot and 2.1 GHz at ss_cold. Above
-that the divider and the pulse gates no longer give full pulses: at ss_hot the gates peak at
-83% of vddlo at 2.5 GHz and one phase is held high from 2.7 GHz, and at ss_cold the gates peak
-at 55% of vddlo at 2.3 GHz and one phase stays low from 2.5 GHz. The band that holds at every
-corner is therefore 2.5 to 3.7 GHz RF. Within it the model's loss stays under 10 dB at tt and
-ff_cold and passes 10 dB at ss_cold from 3.3 GHz (10.65 dB at 3.7 GHz). At 3.5 GHz the model
-read 0.12 to 0.24 dB below the transistors in the sign-off run of that circuit. The band was
-not run again on the present circuit. S11 is worst at 3.1 GHz (-8.0 dB at
-ff_cold), where the n = 2 alias falls at 0.1 GHz, below the 0.3 GHz for which the centre-tap
-decoupling is sized.
+The LO path reaches 2.9 GHz at tt and ff_cold and 2.3 GHz at ss_hot and ss_cold. Above that
+the gates no longer give full pulses. At ss_hot they peak at 82% of vddlo at 2.5 GHz and at
+53% at 2.7 GHz, and at ss_cold at 73% at 2.5 GHz, and from there one phase stops. The band
+that holds at every corner is therefore 2.5 to 3.9 GHz RF. Within it the model's loss stays
+under 10 dB except at 3.9 GHz at ss_hot (10.40 dB) and ss_cold (10.19 dB). At 3.5 GHz the
+model read 0.13 to 0.19 dB below the transistors in the CI run of commit a7a56f9. S11 is
+worst at 3.1 GHz (-7.7 dB at ff_cold), where the n = 2 alias falls at 0.1 GHz, below the
+0.3 GHz for which the centre-tap decoupling is sized.
 
 .. figure:: plots/model_band_loss.png
 
-   Conversion loss against RF frequency, model, ``make band`` at commit b12eec2.
+   Conversion loss against RF frequency, model, ``make band`` on the tree of commit a7a56f9.
 
 .. figure:: plots/model_band_s11.png
 
-   S11 against RF frequency, model, ``make band`` at commit b12eec2.
+   S11 against RF frequency, model, ``make band`` on the tree of commit a7a56f9.
 
 .. figure:: plots/model_band_nf.png
 
-   SSB noise figure against RF frequency at the corner's temperature, model, ``make band`` at
-   commit b12eec2.
+   SSB noise figure against RF frequency at the corner's temperature, model, ``make band`` on the
+   tree of commit a7a56f9.
 
 5.4 LO power
 ------------
@@ -756,24 +754,24 @@ full sign-off run, and the layout picture by ``make plots-layout``.
 
 .. figure:: plots/lo_pulses_tt.png
 
-   LO pulses at the switch gates at tt, lopath testbench, CI run of commit ce7a62f,
+   LO pulses at the switch gates at tt, lopath testbench, CI run of commit a7a56f9,
    loaded extraction of the core.
 
 .. figure:: plots/lo_pulses_ss_cold.png
 
-   LO pulses at the switch gates at ss_cold, lopath testbench, CI run of commit ce7a62f,
+   LO pulses at the switch gates at ss_cold, lopath testbench, CI run of commit a7a56f9,
    loaded extraction of the core.
 
 .. figure:: plots/if_output_corners.png
 
    I filter output at every corner for -30 dBm at 3.5 GHz, frontend testbench, CI run
-   of commit ce7a62f, loaded extraction of the core.
+   of commit a7a56f9, loaded extraction of the core.
 
 .. figure:: plots/blocker_desense.png
 
    Change of the small-tone gain against the blocker level at 130 MHz offset at tt, ss_hot and
    ss_cold, with the 1 dB desensitization line and the -10 dBm limit, blocker testbench,
-   CI run of commit ce7a62f, loaded extraction of the core.
+   CI run of commit a7a56f9, loaded extraction of the core.
 
 .. figure:: plots/core_layout.png
 

@@ -267,8 +267,8 @@ table below gives each finding with the test or run that now covers it.
        stage at ss_cold. The gates peaked at 0.88 V with 64 ps edges, the window fell to
        9.5% and the loss rose to 18.8 dB.
      - blocks conv_loss, s11, nf_85c and lo_window at the slow corners
-     - The chain was re-sized for the loaded core, as the note "LO chain on the loaded
-       core" records
+     - The chain was re-sized for the loaded core, as the notes "LO chain on the loaded
+       core" and "LO gate edges on the loaded core" record
      - lopath prints peak_pct and edge_ps with the rows lo_peak and lo_edge at every
        corner, and window_pct with lo_window at 21.5% (present); conv_loss on the loaded
        extraction at every corner (present)

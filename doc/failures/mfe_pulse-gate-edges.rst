@@ -175,9 +175,10 @@ ss_cold / ff_cold.
 -----------------------
 The design takes the sizes 11/18.25, 36/52, 6, 84, 56/56 and 72/112 um. Input a of the NAND
 keeps a 6 um PMOS, which unloads each buffer output by 92 um of gate, and the gap is set
-for a window of 21.5% at the slow corners rather than for 5 ps at tt. The table below gives
-the nominal figures of the tree of this change, from ``signoff sim signoff/mixer.toml lopath
--j 4 --corner tt,ss_hot,ss_cold,ff_cold --samples 0``, loaded extraction.
+for a window of 21.5% at the slow corners rather than for 5 ps at tt. The trials above ran
+the lopath testbench as it was before it was shortened to a 6 ns settle with 3 ps steps. The
+table below gives the figures of the CI run of commit a7a56f9, loaded extraction, with the
+testbench as it is now.
 
 .. list-table::
    :header-rows: 1
@@ -189,34 +190,34 @@ the nominal figures of the tree of this change, from ``signoff sim signoff/mixer
      - peak (%)
      - LO power (mW)
    * - tt
-     - 2.90
-     - 22.15
-     - 22.1
-     - 105.3
+     - 2.89
+     - 22.13
+     - 22.3
+     - 105.2
      - 22.97
    * - ss_hot
-     - 6.57
+     - 6.56
      - 21.57
-     - 32.4
-     - 104.6
+     - 32.5
+     - 104.5
      - 17.40
    * - ss_cold
-     - 4.11
-     - 21.57
-     - 30.3
-     - 106.7
-     - 17.61
+     - 4.15
+     - 21.56
+     - 30.4
+     - 106.6
+     - 17.60
    * - ff_cold
-     - 4.53
-     - 22.22
-     - 15.3
-     - 104.7
-     - 29.02
+     - 4.55
+     - 22.18
+     - 15.6
+     - 104.6
+     - 29.04
 
-With vddlo 10% below the other supplies the window is 21.55% at ss_hot and ss_cold. The 30
-mismatch samples of the same tree (``--corner tt,ss_cold,ff_cold --samples 30``) are
-summarized below. Every sample peaks above 104% of vddlo, where the sizes before let one
-sample at ss_cold stop at 93.1%.
+With vddlo 0.12 V below the other supplies the window is 21.54% at ss_hot and ss_cold. The
+30 mismatch samples of the same run at each of three corners are summarized below. Every
+sample peaks above 104% of vddlo, where the sizes before let one sample at ss_cold stop at
+93.1%.
 
 .. list-table::
    :header-rows: 1
@@ -232,25 +233,27 @@ sample at ss_cold stop at 93.1%.
      - -2.96
      - 1.49
      - 10
-     - 20.09
+     - 20.07
      - 0
-     - 104.97
+     - 104.88
    * - ss_cold
-     - -3.05
+     - -3.04
      - 2.65
      - 13
-     - 17.37
+     - 17.35
      - 14
-     - 104.46
+     - 104.37
    * - ff_cold
-     - 0.33
+     - 0.34
      - 1.09
      - 0
-     - 20.94
+     - 20.90
      - 0
-     - 104.41
+     - 104.28
 
 The gap sigma is that of the least of the four gaps of each sample. The row lo_edge stays
-missed at ss_hot and ss_cold, where the last stage alone rises in about 22 ps from an ideal
-ramp. The rows lo_gap_mismatch, lo_gap_mismatch_ss and lo_window_mismatch stay missed, with
-the spread set by the buffers as the note "Phase buffer share of the LO gap spread" found.
+missed at tt, ss_hot and ss_cold. The last stage alone rises in about 22 ps at ss_hot from an
+ideal ramp, so 20 ps there needs a last stage at a fan-out well under one and a faster
+NAND, which LO power at tt (1 mW left) does not allow. The rows lo_gap_mismatch,
+lo_gap_mismatch_ss and lo_window_mismatch stay missed, with the spread set by the buffers as
+the note "Phase buffer share of the LO gap spread" found.

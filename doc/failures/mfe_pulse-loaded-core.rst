@@ -78,12 +78,12 @@ share the tracking. The last row was taken, with the tail mirror at 15 um.
 
 4. Three views of the final design
 ----------------------------------
-The final design was simulated three ways at tt and ss_cold: the schematic of the core
-(``signoff sim ... --schematic``), Magic's extraction with pre_layout=0 on every device (the
-merged netlist with the flag set back, scratch copy), and the loaded extraction of the
-sign-off run of commit f03373c. The frontend figures of the schematic are missing, because
-both runs passed signoff's 30-minute limit on a loaded machine and were stopped. LO power is
-the frontend figure, or the lopath one where marked.
+The final design, with the sizes of the note "LO gate edges on the loaded core", was
+simulated three ways at tt and ss_cold. The schematic of the core ran with ``signoff sim
+signoff/mixer.toml lopath --corner tt,ss_cold --samples 0 --schematic`` and the same for the
+frontend. Magic's extraction with pre_layout=0 on every device ran as the merged netlist with
+the flag set back, in a scratch copy of the tree. The loaded extraction is that of the CI run
+of commit a7a56f9. All three ran on the cells of that commit. LO power is the frontend figure.
 
 .. list-table::
    :header-rows: 1
@@ -94,40 +94,38 @@ the frontend figure, or the lopath one where marked.
      - ss_cold: loss, S11
      - ss_cold: window, gap, edge, peak
    * - schematic
-     - not run to the end, 20.1 mW (lopath)
-     - 22.0%, 6.8 ps, 20.4 ps, 106%
-     - not run to the end
-     - 21.1%, 7.3 ps, 26.9 ps, 108%
+     - 9.18 dB, -12.4 dB, 19.1 mW
+     - 22.8%, 2.2 ps, 18.3 ps, 106%
+     - 9.15 dB, -12.1 dB
+     - 22.5%, 2.3 ps, 25.3 ps, 109%
    * - extraction, pre_layout=0
-     - 9.15 dB, -11.3 dB, 18.6 mW
-     - 22.8%, 1.8 ps, 19.2 ps, 104%
-     - 9.22 dB, -11.3 dB
-     - 22.8%, -2.3 ps, 26.1 ps, 107%
+     - 9.17 dB, -11.2 dB, 18.0 mW
+     - 22.7%, 2.6 ps, 17.0 ps, 104%
+     - 9.13 dB, -11.1 dB
+     - 22.5%, 2.1 ps, 24.0 ps, 107%
    * - extraction, pre_layout=1
-     - 9.53 dB, -10.3 dB, 23.7 mW
-     - 21.9%, 4.6 ps, 25.1 ps, 105%
-     - 10.01 dB, -10.9 dB
-     - 20.6%, 4.9 ps, 37.3 ps, 105%
+     - 9.46 dB, -10.2 dB, 22.9 mW
+     - 22.1%, 2.9 ps, 22.3 ps, 105%
+     - 9.54 dB, -10.3 dB
+     - 21.6%, 4.1 ps, 30.4 ps, 107%
 
-The window, gap and edge figures of this table and of the trials come from the lopath
-testbench as it was then, with the switch ports tied to vcm. The testbench now holds vcm at
-its operating point (note "vcm still settling in the lopath testbench"), and reads the window
-0.2% lower, 21.67% at tt and 20.35% at ss_cold, with the gap and the edge unchanged within
-0.1 ps.
+The loaded extraction costs 0.3 to 0.4 dB of loss, 1 dB of S11 and 4.9 mW of LO power
+against the light one, and it slows the gate edges by 5 to 6 ps. The earlier chain of this
+note, of commit f03373c, gave 9.53 dB and 23.7 mW at tt and 10.01 dB at ss_cold on the
+loaded extraction, with a window of 20.6% at ss_cold.
 
-The light extraction overlaps the pulses at ss_cold, so the configuration of the core alone,
-which simulates it, misses its gap row there (-3.1 ps). The loaded extraction is the one that
-every row of the front end reads.
+The configuration of the core alone simulates the light extraction with ideal phases. It
+keeps a gap of 0.59 ps at ss_cold, and overlaps its pulses by 0.89 ps at the crossing
+ss_cold_high (document "Corner crossings"). The loaded extraction is the one that every row
+of the front end reads.
 
 5. Fix and what is left
 -----------------------
-The last stage is 58/116 um, about fan-out one on the loaded gate, the NAND 40/98 um and the
-phase buffers 11/10.25 and 36/40 um. The divider lost its CML clock buffer, its CML loads
-are rppd and the tail mirror is 15 um. LO power at tt is 23.7 mW on the loaded extraction.
-
-The edges at ss_cold stay near 37 ps against the 20 ps of the row lo_edge, and the window
-there stays near 20.6% against the 21.5% of lo_window, and conv_loss is 10.01 dB at
-ss_cold and 10.18 dB at ss_hot. Under mismatch at tt the gap spread (sigma about 2.4 ps)
-takes the least gap to -2.7 ps. Both need about 1.6 times the drive
-of the last two stages, which costs about 4 mW at tt that the LO power limit does not leave.
-Both rows are open in signoff/pending with these figures.
+The chain of this note, with its last stage at 58/116 um, the NAND at 40/98 um and the phase
+buffers at 11/10.25 and 36/40 um, was taken first. The divider lost its CML clock buffer, its
+CML loads are rppd and the tail mirror is 15 um. Its edges at ss_cold stayed near 37 ps and
+its window there near 20.6%. The sizes were then changed as the note "LO gate edges on the
+loaded core" records, with a 6 um PMOS on the NAND input that never starts an edge. That
+design meets lo_window at every corner and takes 22.9 mW at tt. The edges at the slow
+corners stay at 30 to 33 ps against the 20 ps of lo_edge, and the gap under mismatch stays
+open, both listed in signoff/pending.

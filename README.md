@@ -57,7 +57,7 @@ an own ngspice deck.
 
 ## 2. Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit ce7a62f with an
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a7a56f9 with an
 empty HOME, on 8 cores, which runs `signoff run` on signoff/core.toml and
 signoff/mixer.toml. In every testbench of the front end the switch-and-driver core
 (mfe_core) was simulated from its layout, extracted for capacitance with its fingers merged
@@ -65,61 +65,69 @@ and with the PDK's layout allowance (pre_layout=1) kept on every MOS device. Thi
 the loaded extraction below. Magic's own gate-to-diffusion coupling, about 9.5 fF per switch,
 is then counted twice, a small pessimism on loss, window, edge and LO power. Every other block
 was simulated as its schematic. The configuration of the core alone (core_gap) simulates
-Magic's extraction as it is, without the allowance. The rows of the control logic come from
-its RTL bench and its OpenROAD flow. The datasheet's table of rows (section 5.1) was
-generated from the same run.
+Magic's extraction as it is, without the allowance, driven by ideal phases. The rows of the
+control logic come from its RTL bench and its OpenROAD flow. The datasheet's table of rows
+(section 5.1) was generated from the same run. signoff labels every figure of the front end
+"on the schematic", because its configuration is of kind models, but each row that names the
+extracted core read the loaded extraction.
 
 The frontend testbench gave these figures at each corner, loaded extraction.
 
 | Corner | conv_loss_db | s11_db | iq_irr_db | lo_power_mw |
 |---|---|---|---|---|
-| tt | 9.57 | -10.32 | 55.0 | 23.58 |
-| ss_hot | 9.88 | -10.64 | 52.7 | 17.21 |
-| ss_cold | 9.68 | -10.63 | 57.2 | 17.42 |
-| ff_cold | 9.47 | -10.30 | 51.1 | 29.92 |
+| tt | 9.46 | -10.22 | 71.8 | 22.88 |
+| ss_hot | 9.73 | -10.43 | 52.2 | 17.36 |
+| ss_cold | 9.54 | -10.35 | 52.7 | 17.56 |
+| ff_cold | 9.37 | -10.23 | 51.4 | 28.90 |
 
 The lopath testbench gave these figures at the switch gates, loaded extraction.
 
 | Corner | gap_ps | window_pct | edge_ps | peak_pct | r_sw_ohm |
 |---|---|---|---|---|---|
-| tt | 4.54 | 21.61 | 24.9 | 104.9 | 6.57 |
-| ss_hot | 6.99 | 21.15 | 39.8 | 102.1 | 6.58 |
-| ss_cold | 4.47 | 21.07 | 37.4 | 104.5 | 5.59 |
-| ff_cold | 6.36 | 21.67 | 17.5 | 104.3 | 6.39 |
+| tt | 2.89 | 22.13 | 22.3 | 105.2 | 6.57 |
+| ss_hot | 6.56 | 21.57 | 32.5 | 104.5 | 6.58 |
+| ss_cold | 4.15 | 21.56 | 30.4 | 106.6 | 5.59 |
+| ff_cold | 4.55 | 22.18 | 15.6 | 104.6 | 6.39 |
 
 The other rows met their limits in that run, every one on the loaded extraction:
-conv_loss_supplies_apart 9.69 dB at ss_cold, s11_vs_resistors 0.79 dB, blocker_130m -1.22 dBm
-at tt (-2.01 dBm at ss_hot, -1.70 dBm at ss_cold), the stretch row blocker_65m 1.97 dBm,
-nf_85c 10.28 dB at worst, model_agreement 0.14 dB at worst, startup 28.2 ns at ss_cold, R_sw
-5.59 to 6.64 ohm over the corners and the supplies apart, and lo_gap_mismatch_ff 1.39 ps. The
-control logic met its rows (no failed checks, no unknown outputs after reset, no routing
-violations, setup slack 4.57 ns and hold slack 0.135 ns).
+conv_loss_supplies_apart 9.55 dB at ss_cold, s11_vs_resistors 0.77 dB, blocker_130m 1.73 dBm
+at tt (2.35 dBm at ss_hot, 2.70 dBm at ss_cold), the stretch row blocker_65m 2.11 dBm,
+nf_85c 10.10 dB at worst, model_agreement 0.19 dB at worst, startup 27.7 ns at ss_cold, R_sw
+5.59 to 6.64 ohm over the corners and the supplies apart, lo_gap_mismatch_ff 0.34 ps, and
+lo_peak_mismatch 104.3% of vddlo in the least of 90 samples. The window row (21.5%) holds at
+every corner with 0.06% to spare at ss_hot and ss_cold. conv_loss at ss_hot, 9.73 dB, is 0.03 dB
+above the 9.7 dB that the design aims at. The control logic met its rows (no failed checks, no
+unknown outputs after reset, no routing violations, setup slack 4.57 ns and hold slack
+0.135 ns).
 
 The rows that are not met are listed with their figures in `signoff/pending`, which CI
-prints. At the slow corners the gate edges are 37 to 40 ps against the 20 ps of lo_edge, and
-the conduction window is 21.1% against the 21.5% of lo_window. The chain that would hold
-them needs about 4 mW more at tt than the LO power limit leaves, as the note "LO chain on
-the loaded core" records. Under mismatch the least gap is -2.43 ps at tt and -8.92 ps at
-ss_cold, and at ss_cold one sample peaks at 93.1% of vddlo and another conducts for 14.8% of
-the period. The pulse block sets most of that spread (note "LO gap under mismatch on the
-loaded core"). The core alone overlaps its pulses by 3.1 ps at ss_cold on Magic's light
-extraction (core_gap).
+prints. At the slow corners the gate edges are 30 to 33 ps against the 20 ps of lo_edge. The
+last stage alone, driven by an ideal ramp, rises in about 22 ps at ss_hot, and a stronger one
+does not fit into the LO power that is left (note "LO gate edges on the loaded core"). Under
+mismatch the least gap is -2.96 ps at tt and -3.04 ps at ss_cold, and at ss_cold 14 of 30
+samples conduct for less than 20% of the period, down to 17.4%. The phase buffers set most of
+that spread (note "Phase buffer share of the LO gap spread"), and a wider nominal gap would
+take the window under its row at the slow corners. The core alone, driven by ideal phases,
+overlaps its pulses by 0.89 ps on Magic's light extraction at the crossing ss_cold_high
+(1.32 V, -20 C), where the whole LO path keeps a gap of 1.06 ps (document "Corner crossings").
 
 The LO pulses, the I output at every corner and the blocker desensitization plots in
-doc/plots come from the same run. The band plots come from `make band` at commit b12eec2
-and were not made again. The layout picture is of the present core.
+doc/plots come from the same run. The band plots come from `make band` on the same tree. The
+layout picture is of the present core.
 
 The core's own wiring resistance is not in the extraction. It was estimated from the drawn
 layout at 0.03 to 0.30 ohm from the rf pin and to the IF pins per switch, and about 5 ohm
 along each gate line, as the note "Simulation cost of the extracted core" explains.
 
-In the same run `make test` took 36 minutes of wall time, and the commands of `.ci/run` took
-200 CPU minutes. The longest single run was the 65 MHz blocker search at 23 minutes of wall
-time, beside the three 130 MHz searches at 14.5 to 15.4 minutes. Both exceed the plan's
-budget of 150 CPU minutes for CI and 20 minutes for the longest run. The 102 runs of the
-lopath testbench took about 50 CPU minutes, after the testbench was made to settle in 7 ns
-with steps of at most 2 ps (note "vcm still settling in the lopath testbench"), and the
-frontend and match testbenches run with steps of at most 4 ps.
+In the same run `make test` took 13 minutes of wall time, and the commands of `.ci/run` took
+79 CPU minutes, within the budget of 150 CPU minutes for CI and 20 minutes for its longest
+run. The longest single run was the 130 MHz blocker search at ss_hot at 7.4 minutes of wall
+time. The three 130 MHz searches took 20 minutes of wall time in all, the 65 MHz search 6.6,
+the 102 runs of the lopath testbench 15.5, the five frontend runs 9.0 and the model benches
+8.5. The lopath testbench settles for 6 ns and keeps five LO cycles with steps of at most
+3 ps (note "vcm still settling in the lopath testbench"). Each blocker search starts at
+0 dBm and brackets the 1 dB point with two levels (note "Blocker searches read a mixing
+product as desensitization").
 
 ## 3. Use
 
