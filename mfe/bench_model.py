@@ -77,9 +77,9 @@ def inline(path, skip, seen=None, folder=ROOT):
     return lines
 
 
-def compose(bench, title, control=""):
+def compose(bench, title, control="", netlist=None):
     header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     body = inline(bench, defined_cells(netlist))[1:]
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist}"]
                      + body + [control, ".end", ""])
@@ -350,6 +350,11 @@ def main(argv):
     except (BenchError, RecordError, model.ModelError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    return report(figures)
+
+
+def report(figures):
+    """Print each figure for signoff; exit status 1 where one is not finite."""
     for name, value in figures.items():
         if not math.isfinite(value):
             print(f"error: {name} is not finite", file=sys.stderr)
