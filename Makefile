@@ -49,7 +49,7 @@ plots: plots-layout ## datasheet plots from build/signoff/mixer and build/band, 
 # each block's shortest bench once at the crossings outside the sign-off
 # corners; every figure goes to build/crossings/summary.txt, failures too
 CROSSINGS        := ss_cold_high ff_hot_low ss_passives_bcs ff_passives_wcs
-CROSSING_BENCHES := switch tank divider pulse core lopath startup
+CROSSING_BENCHES := switch tank divider pulse core lopath startup stability bias_startup
 
 crossings: extract ## shortest testbench of each block at the corner crossings
 	@mkdir -p build/crossings; rm -f build/crossings/*.txt

@@ -8,10 +8,9 @@
 * supplies, 0 to vdd in bias_ramp from 1 ns
 * ----------------------------------------------------------------------------
 * bias_ramp is 1 ns for the fast ramp and 100 us for the slow one
-.param bias_ramp  = 1n
-.param ramp_delay = 1n
-vdd    vdd    0 pwl(0 0 {ramp_delay} 0 {ramp_delay + bias_ramp} {vdd})
-vddlo  vddlo  0 pwl(0 0 {ramp_delay} 0 {ramp_delay + bias_ramp} {vdd})
+.param bias_ramp = 1n
+vdd    vdd    0 pwl(0 0 1n 0 {1e-9 + bias_ramp} {vdd})
+vddlo  vddlo  0 pwl(0 0 1n 0 {1e-9 + bias_ramp} {vdd})
 
 * The ramp is held on a source, because .control can't read a parameter.
 vramp  ramp   0 dc {bias_ramp}
@@ -34,11 +33,9 @@ set num_threads=1
 save v(vdd) v(vddlo) v(xdut.nbias) v(xdut.xvcm.vcm)
 
 * run length and step from the ramp
-* vcm settles about 1 us after a fast ramp at tt, near the time its feeds
-* take to charge the 18 pF RF block and the 34 pF centre taps, so each run
-* goes on 4 us after its ramp. A record of 60 ns reads a false settling 40 ns after the
-* ramp, 28% below the final vcm. Steps of ramp/4000, but at least 0.5 ns,
-* read nbias within 0.01 ns of 20 ps steps and vcm within 0.5 ns of 100 ps
+* Each run goes on 4 us after its ramp, because vcm settles about 1 us after
+* a fast ramp while its feeds charge the RF DC block and the centre taps.
+* Steps of ramp/4000, at least 0.5 ns, read nbias within 0.01 ns of 20 ps
 * steps at tt.
 let ramp     = @vramp[dc]
 let stop     = 1e-9 + 1.2*ramp + 4e-6

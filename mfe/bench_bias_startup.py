@@ -91,7 +91,6 @@ def figures(record):
         signal = records.column(record, name)
         result[f"{label}_ns"] = 1e9 * settle_time(time, signal, after, label)
         result[f"{label}_v"] = float(signal[-1])
-    result["settle_ns"] = max(result[f"{label}_ns"] for label in SIGNALS)
     return result
 
 

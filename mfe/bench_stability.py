@@ -15,8 +15,10 @@ from mfe import bench_model, loopgain
 from mfe.bench_model import BenchError
 from mfe.records import RecordError
 
-# Every path of the Vgs-over-R loop passes the gate of Xmfb, a few fF
-# against the 1 pF on ref, so a voltage injected there reads the loop gain.
+# Every path of the Vgs-over-R loop passes the gate of Xmfb. A voltage
+# injected there alone reads the loop gain wrong above about 10 GHz, where
+# the gate's capacitance meets the series resistor of the compensation, so
+# a current injection at the same break is combined with it.
 BIAS_CELL = "mfe_bias"
 BREAK_DEVICE = "xmfb"
 BIAS_PATH = "xdut.xvcm.xbias"
@@ -28,7 +30,8 @@ def break_loop(text, cell=BIAS_CELL, device=BREAK_DEVICE, node=INJECTED_NODE):
     """Netlist with the device's gate moved to a new node.
 
     A 0 V source carrying AC 1 V drives the new node from the old gate net,
-    so the operating point stays closed. Returns the text and the old net.
+    and a current source of 0 A, AC 0 feeds the new node, so the operating
+    point stays closed. Returns the text and the old net.
     """
     lines = text.splitlines()
     starts = [index for index, line in enumerate(lines)
@@ -55,17 +58,23 @@ def break_loop(text, cell=BIAS_CELL, device=BREAK_DEVICE, node=INJECTED_NODE):
     gate = words[2]
     words[2] = node
     lines[index] = " ".join(words)
-    lines.insert(index + 1, f"vloop_inject {node} {gate} dc 0 ac 1")
+    lines[index + 1:index + 1] = [f"vloop_inject {node} {gate} dc 0 ac 1",
+                                  f"iloop_inject 0 {node} dc 0 ac 0"]
     return "\n".join(lines) + "\n", gate
 
 
 def control(gate):
+    """Voltage injection, then current injection, one AC sweep each."""
     driven = f"v({BIAS_PATH}.{INJECTED_NODE})"
     returned = f"v({BIAS_PATH}.{gate})"
+    through = f"i(v.{BIAS_PATH}.vloop_inject)"
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "op",
-             f"print v(xdut.nbias) {returned}", SWEEP,
-             f"wrdata loop.txt {driven} {returned}", ".endc"]
-    return "\n".join(lines), driven, returned
+             f"print v(xdut.nbias) {returned}",
+             SWEEP, f"wrdata voltage.txt {driven} {returned}",
+             f"alter @v.{BIAS_PATH}.vloop_inject[acmag] = 0",
+             f"alter @i.{BIAS_PATH}.iloop_inject[acmag] = 1",
+             SWEEP, f"wrdata current.txt {driven} {returned} {through}", ".endc"]
+    return "\n".join(lines), (driven, returned, through)
 
 
 def bench(folder):
@@ -77,12 +86,13 @@ def bench(folder):
     broken = folder / "cells_loop.spice"
     broken.write_text(text)
 
-    lines, driven, returned = control(gate)
+    lines, probes = control(gate)
     deck = bench_model.compose("benches/stability.sp", "stability: replica bias loop gain",
                                lines, netlist=str(broken.resolve()))
     bench_model.run(folder / "loop", deck)
 
-    frequency, gain = loopgain.loop_gain(folder / "loop" / "loop.txt", driven, returned)
+    frequency, gain = loopgain.loop_gain(folder / "loop" / "voltage.txt",
+                                         folder / "loop" / "current.txt", *probes)
     figures = loopgain.margins(frequency, gain)
     return {"bias_loop_gain_db": figures["dc_gain_db"],
             "bias_unity_mhz": figures["unity_hz"] / 1e6,

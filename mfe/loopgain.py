@@ -17,19 +17,39 @@ class LoopError(RecordError):
     """A loop gain that gives no margins: wrong sign, no gain or no crossing."""
 
 
-def loop_gain(path, driven, returned):
-    """-v(returned) / v(driven) from a wrdata record of an AC sweep.
+def loop_gain(voltage_path, current_path, driven, returned, through):
+    """Loop gain from voltage and current injection at one break.
 
-    The injection source drives the node named driven and the loop brings
-    its answer back to returned.
+    In the voltage run a source between returned and driven carries AC 1 V.
+    In the current run it carries 0 V, AC 1 A is pushed into driven, and
+    through is the current in that source from driven to returned.
+    Middlebrook's combination of the two ratios holds whatever the
+    impedances on the two sides of the break.
     """
-    columns = records.read_complex(path)
-    for name in (driven, returned):
-        if name not in columns:
-            raise RecordError(f"{path}: no column {name}")
-    if np.any(columns[driven] == 0):
-        raise LoopError(f"{path}: {driven} is zero at some frequency")
-    return columns["frequency"], -columns[returned] / columns[driven]
+    voltage = records.read_complex(voltage_path)
+    current = records.read_complex(current_path)
+    for path, columns, names in ((voltage_path, voltage, (driven, returned)),
+                                 (current_path, current, (driven, returned, through))):
+        for name in names:
+            if name not in columns:
+                raise RecordError(f"{path}: no column {name}")
+    frequency = voltage["frequency"]
+    if current["frequency"].shape != frequency.shape or np.any(
+            np.abs(current["frequency"] / frequency - 1) > 1e-9):
+        raise RecordError(f"{voltage_path} and {current_path} differ in frequency")
+
+    # each run must hold the injection that the combination assumes
+    if np.any(np.abs(voltage[driven] - voltage[returned] - 1) > 1e-6):
+        raise LoopError(f"{voltage_path}: the source does not carry 1 V")
+    if np.any(np.abs(current[driven] - current[returned]) > 1e-6 * np.abs(current[driven])):
+        raise LoopError(f"{current_path}: the source does not carry 0 V")
+    if np.any(voltage[driven] == 0) or np.any(current[through] == 1):
+        raise LoopError("an injection ratio is infinite at some frequency")
+
+    voltage_ratio = -voltage[returned] / voltage[driven]
+    current_ratio = current[through] / (1 - current[through])
+    return frequency, ((voltage_ratio * current_ratio - 1)
+                       / (voltage_ratio + current_ratio + 2))
 
 
 def margins(frequency, gain):

@@ -13,9 +13,14 @@ Xmfb   pgate ref   vss  vss sg13_lv_nmos w=2u  l=0.5u ng=1
 Xmpd   pgate pgate vdd  vdd sg13_lv_pmos w=8u  l=0.5u ng=4
 Xmpr   gate  pgate vdd  vdd sg13_lv_pmos w=8u  l=0.5u ng=4
 Xmpl   ref   pgate vdd  vdd sg13_lv_pmos w=8u  l=0.5u ng=4
-* dominant pole of the loop, 1 pF on the high-impedance node, which
-* settles the start-up within two rings
-Xccomp ref   vss   cap_cmim w=25.8u l=25.8u
+
+* compensation
+* 1 pF on the high-impedance node sets the dominant pole. The 580 ohm in
+* series adds a zero near 270 MHz, just above the unity-gain frequency at
+* the cold corners. It gives more phase margin than 2 pF, without the
+* slower start-up of 2 pF.
+Xccomp refc  vss   cap_cmim w=25.8u l=25.8u
+Xrcomp ref   refc  vss      rppd w=1u l=2u b=0
 
 * start-up
 * In the zero-current state pgate floats high, so Xmsns is off, Xrst holds

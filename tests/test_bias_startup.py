@@ -55,11 +55,12 @@ class SettleTest(unittest.TestCase):
         self.assertAlmostEqual(figures["nbias_v"], NBIAS_V, delta=1e-6)
         self.assertAlmostEqual(figures["vcm_v"], VCM_V, delta=1e-6)
 
-    def test_later_of_the_two_either_way(self):
+    def test_nodes_kept_apart_either_way(self):
         vcm_later = bench_bias_startup.figures(synthetic(nbias_tau=3e-9, vcm_tau=9e-9))
-        self.assertAlmostEqual(vcm_later["settle_ns"], two_percent_ns(9e-9), delta=0.05)
+        self.assertAlmostEqual(vcm_later["nbias_ns"], two_percent_ns(3e-9), delta=0.05)
+        self.assertAlmostEqual(vcm_later["vcm_ns"], two_percent_ns(9e-9), delta=0.05)
         nbias_later = bench_bias_startup.figures(synthetic(nbias_tau=9e-9, vcm_tau=3e-9))
-        self.assertAlmostEqual(nbias_later["settle_ns"], two_percent_ns(9e-9), delta=0.05)
+        self.assertAlmostEqual(nbias_later["nbias_ns"], two_percent_ns(9e-9), delta=0.05)
         self.assertAlmostEqual(nbias_later["vcm_ns"], two_percent_ns(3e-9), delta=0.05)
 
     def test_settled_before_ramp_end_reads_zero(self):
@@ -71,7 +72,6 @@ class SettleTest(unittest.TestCase):
         })
         self.assertEqual(figures["nbias_ns"], 0.0)
         self.assertEqual(figures["vcm_ns"], 0.0)
-        self.assertEqual(figures["settle_ns"], 0.0)
 
     def test_late_excursion_gives_late_time(self):
         record = synthetic(nbias_tau=2e-9, vcm_tau=2e-9)
@@ -143,7 +143,7 @@ class PostTest(unittest.TestCase):
             result = run_post("bias_startup", folder)
         self.assertEqual(result.returncode, 0, result.stderr)
         lines = dict(line.split(" = ") for line in result.stdout.splitlines())
-        self.assertAlmostEqual(float(lines["settle_ns"]), two_percent_ns(10e-9), delta=0.1)
+        self.assertAlmostEqual(float(lines["vcm_ns"]), two_percent_ns(10e-9), delta=0.1)
 
     def test_missing_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:

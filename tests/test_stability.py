@@ -111,42 +111,96 @@ class MarginTest(unittest.TestCase):
 
 
 # ----------------------------------------------------------------------------
-# record
+# records of the two injections
 # ----------------------------------------------------------------------------
+def injections(forward, load, source):
+    """Node voltages and source current of both runs at a break.
+
+    The returned side is an open-circuit voltage -forward times the driven
+    node behind the impedance source; the driven side loads it with load.
+    The loop gain is forward * load / (load + source).
+    """
+    driven = 1 / (1 + forward + source / load)
+    voltage = {"v(x)": driven, "v(y)": driven - 1}
+    node = 1 / (1 / load + (forward + 1) / source)
+    current = {"v(x)": node, "v(y)": node, "i(vx)": (forward + 1) * node / source}
+    return voltage, current
+
+
+def write_complex(path, columns):
+    names = list(columns)
+    lines = ["frequency " + " ".join(f"{name} {name}" for name in names)]
+    for index, frequency in enumerate(FREQUENCY):
+        values = " ".join(f"{columns[name][index].real:.12e} {columns[name][index].imag:.12e}"
+                          for name in names)
+        lines.append(f"{frequency:.12e} {values}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 class RecordTest(unittest.TestCase):
 
-    def write(self, folder, gain):
-        lines = ["frequency v(a) v(a) v(b) v(b)"]
-        for frequency, value in zip(FREQUENCY, gain):
-            lines.append(f"{frequency:.9e} 1 0 {-value.real:.9e} {-value.imag:.9e}")
-        path = Path(folder) / "loop.txt"
-        path.write_text("\n".join(lines) + "\n")
-        return path
+    def setUp(self):
+        # a gate of 15 fF on the driven side, 1 pF behind 580 ohm on the other
+        omega = 2j * np.pi * FREQUENCY
+        self.forward = poles(50, 2e6, 3e9)
+        self.load = 1 / (omega * 15e-15)
+        self.source = 1 / (1 / 20e3 + 1 / (580 + 1 / (omega * 1e-12)))
+        self.true = self.forward * self.load / (self.load + self.source)
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
 
-    def test_loop_gain_from_record(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = self.write(folder, poles(1000, 1e5, 1e8))
-            frequency, gain = loopgain.loop_gain(path, "v(a)", "v(b)")
-        self.assertAlmostEqual(loopgain.margins(frequency, gain)["dc_gain_db"], 60, delta=0.01)
+    def records(self, voltage, current):
+        folder = Path(self.folder.name)
+        return (write_complex(folder / "voltage.txt", voltage),
+                write_complex(folder / "current.txt", current))
+
+    def read(self, voltage, current, names=("v(x)", "v(y)", "i(vx)")):
+        return loopgain.loop_gain(*self.records(voltage, current), *names)
+
+    def test_combination_gives_the_true_loop_gain(self):
+        frequency, gain = self.read(*injections(self.forward, self.load, self.source))
+        self.assertTrue(np.allclose(gain, self.true, rtol=1e-6))
+        self.assertAlmostEqual(loopgain.margins(frequency, gain)["phase_margin_deg"],
+                               loopgain.margins(FREQUENCY, self.true)["phase_margin_deg"],
+                               delta=0.01)
+
+    def test_voltage_injection_alone_is_wrong_at_high_frequency(self):
+        voltage, _ = injections(self.forward, self.load, self.source)
+        alone = -voltage["v(y)"] / voltage["v(x)"]
+        self.assertGreater(abs(alone[-1]), 10 * abs(self.true[-1]))
 
     def test_swapped_nodes_fail(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = self.write(folder, poles(1000, 1e5, 1e8))
-            frequency, gain = loopgain.loop_gain(path, "v(b)", "v(a)")
+        voltage, current = injections(self.forward, self.load, self.source)
         with self.assertRaises(loopgain.LoopError):
-            loopgain.margins(frequency, gain)
+            self.read(voltage, current, ("v(y)", "v(x)", "i(vx)"))
+
+    def test_missing_injection_fails(self):
+        voltage, current = injections(self.forward, self.load, self.source)
+        with self.assertRaises(loopgain.LoopError):
+            self.read(voltage, dict(current, **{"v(y)": current["v(y)"] - 1}))
+        with self.assertRaises(loopgain.LoopError):
+            self.read(dict(voltage, **{"v(y)": voltage["v(y)"] + 0.5}), current)
 
     def test_missing_and_garbled_records_fail(self):
-        with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(RecordError):
-                loopgain.loop_gain(Path(folder) / "loop.txt", "v(a)", "v(b)")
-            path = self.write(folder, poles(1000, 1e5, 1e8))
-            path.write_text(path.read_text().replace("e-", "e*", 5))
-            with self.assertRaises(RecordError):
-                loopgain.loop_gain(path, "v(a)", "v(b)")
-            path = self.write(folder, poles(1000, 1e5, 1e8))
-            with self.assertRaises(RecordError):
-                loopgain.loop_gain(path, "v(a)", "v(c)")
+        voltage, current = injections(self.forward, self.load, self.source)
+        voltage_path, current_path = self.records(voltage, current)
+        current_path.write_text(current_path.read_text().replace("e-", "e*", 5))
+        with self.assertRaises(RecordError):
+            loopgain.loop_gain(voltage_path, current_path, "v(x)", "v(y)", "i(vx)")
+        current_path.unlink()
+        with self.assertRaises(RecordError):
+            loopgain.loop_gain(voltage_path, current_path, "v(x)", "v(y)", "i(vx)")
+        with self.assertRaises(RecordError):
+            self.read(voltage, current, ("v(x)", "v(y)", "i(vz)"))
+
+    def test_records_of_other_sweeps_fail(self):
+        voltage, current = injections(self.forward, self.load, self.source)
+        voltage_path, current_path = self.records(voltage, current)
+        lines = current_path.read_text().splitlines()
+        current_path.write_text("\n".join(lines[:-1]) + "\n")
+        with self.assertRaises(RecordError):
+            loopgain.loop_gain(voltage_path, current_path, "v(x)", "v(y)", "i(vx)")
 
 
 # ----------------------------------------------------------------------------
@@ -172,8 +226,9 @@ class BreakTest(unittest.TestCase):
         lines = text.splitlines()
         self.assertIn("Xmfb pgate loop_inject vss vss sg13_lv_nmos w=2u l=0.5u ng=1", lines)
         self.assertIn("vloop_inject loop_inject ref dc 0 ac 1", lines)
+        self.assertIn("iloop_inject 0 loop_inject dc 0 ac 0", lines)
         self.assertIn("Xmfb   a     b     vss  vss sg13_lv_nmos w=1u l=1u ng=1", lines)
-        self.assertEqual(text.count("loop_inject"), 3)
+        self.assertEqual(text.count("loop_inject"), 5)
         self.assertIn("Xmvgs  ref   gate  vss  vss sg13_lv_nmos w=4u  l=0.5u ng=2", lines)
 
     def test_missing_or_doubled_parts_fail(self):
