@@ -46,10 +46,10 @@ too, to build/crossings/summary.txt.
 2. Results
 ==========
 
-The table below gives the figures of ``make crossings`` run on the tree of commit 80653e7,
-the circuit whose CI run the README gives. The core was simulated from its loaded extraction
-(fingers merged, pre_layout=1) and every other block from its schematic. Every testbench
-ran at every crossing.
+The table below gives the figures of ``make crossings`` run on the tree of commit bfaec67.
+The core was simulated from its loaded extraction (fingers merged, pre_layout=1) and every
+other block from its schematic. Every testbench ran at every crossing. The bias start-up
+testbench ran with its 1 ns supply ramp only.
 
 .. list-table::
    :header-rows: 1
@@ -165,10 +165,28 @@ ran at every crossing.
      - 28.3
    * - start-up (ns)
      - at most 50
-     - 16.9
-     - 19.8
-     - 24.9
-     - 13.7
+     - 17.2
+     - 20.6
+     - 24.7
+     - 14.9
+   * - bias loop phase margin (deg)
+     - at least 45
+     - 70.5
+     - 73.2
+     - 76.0
+     - 70.8
+   * - nbias settling after a 1 ns ramp (ns)
+     - at most 50
+     - 9.5
+     - 11.8
+     - 16.2
+     - 7.8
+   * - vcm settling after a 1 ns ramp (ns)
+     - recorded
+     - 1198
+     - 723
+     - 270
+     - 1195
 
 The pulse block and the core, driven by ideal quadrature phases, overlap their pulses by 2.8 to
 2.9 ps at ss_cold_high, where the LO path with its divider and converters keeps a gap of 1.06

@@ -612,6 +612,67 @@ in the divider testbench with its own lighter load.
    * - Gate lines and switch gates
      - 3.4
 
+5.5 Replica bias
+----------------
+
+The replica bias is a Vgs-over-R reference. Its loop holds the current of the 36 um rppd
+resistor at one Vgs of the reference NMOS, and PMOS mirrors copy that current into the CML
+tail reference nbias and into the sink of the replica follower that sets vcm. Every path of the loop
+passes the gate of Xmfb. The dominant pole is set by 1 pF on the high-impedance node ref,
+behind 584 ohm of rppd, which adds a zero near 270 MHz. In the zero-current state a PMOS
+drives ref until the mirrors conduct, and then turns off.
+
+The stability testbench breaks the loop at the gate of Xmfb in the whole IP with the clock
+held, trim code 16 and the filter models at the IF ports. It combines a voltage and a current
+injection at that point by Middlebrook's method, from 1 kHz to 100 GHz. The bias start-up
+testbench ramps vdd and vddlo together from 0 V, in 1 ns and in 100 us, and gives the time
+from the end of the ramp until each node stays within 2% of its final value. The rows
+bias_stability (at least 45 degrees) and bias_startup_fast and bias_startup_slow (nbias
+within 50 ns) hold them at every corner. vcm is given without a row. It settles over about
+1 us while its 20 kohm and 5 kohm feeds charge the RF DC block and the tank centre taps.
+
+The figures of these testbenches are given below. They come from signoff sim runs of commit
+bfaec67, the bias from its schematic and the core from its loaded extraction. After the 100 us
+ramp, nbias and vcm were within 2% of their final values at the end of the ramp at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC loop gain (dB)
+     - Unity gain (MHz)
+     - Phase margin (deg)
+     - nbias after 1 ns ramp (ns)
+     - vcm after 1 ns ramp (ns)
+   * - tt
+     - 32.7
+     - 147
+     - 71.3
+     - 10.5
+     - 946
+   * - ss_hot
+     - 29.5
+     - 96
+     - 79.3
+     - 20.1
+     - 715
+   * - ss_cold
+     - 34.1
+     - 201
+     - 73.2
+     - 16.4
+     - 699
+   * - ff_cold
+     - 34.1
+     - 199
+     - 63.7
+     - 5.6
+     - 743
+
+The margin at the four corner crossings lies between 70.5 and 76.0 degrees (document "Corner
+crossings", section 2).
+
 6. Views
 ========
 

@@ -373,12 +373,12 @@ The table below gives each finding with its test or run.
        against the loaded gate within 24 mW
      - lo_power at tt (present); the split of the LO power at tt in the datasheet
 
-7. Replica bias below the floor of vcm
-======================================
+7. Replica bias
+===============
 
 The replica bias that holds its sink current in triode lowers R_sw at the slow corners, and
 with it vcm, to 0.080 V at ss_cold and 0.053 V at the crossing ss_passives_bcs, below the
-0.1 V of the plan. The case was worked through against the blocker swing, as given below.
+0.1 V of the plan. Case B1 was worked through against the blocker swing, as given below.
 
 .. list-table::
    :header-rows: 1
@@ -396,3 +396,8 @@ with it vcm, to 0.080 V at ss_cold and 0.053 V at the crossing ss_passives_bcs, 
      - None. The floor is kept only where R_sw needs it.
      - blocker_130m at ss_hot and ss_cold; lopath at the crossings with the supplies
        apart, note "Conversion loss at the slow corners", fifth attempt
+   * - G5
+     - The loop's only compensation, 1 pF on ref, gave 38.4 degrees of phase margin at ff_cold
+     - blocks bias_stability
+     - 580 ohm of rppd in series with the 1 pF
+     - stability bench at every corner and crossing; bias start-up rows
