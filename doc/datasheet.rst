@@ -215,8 +215,8 @@ from its schematic, at tt, 1.2 V and 27 C, with the clock pins held at 0 V and t
      - first user deck, schematic
    * - vddlo current, 3.8 GHz clock
      - 19.1 mA
-     - lo_power of 22.88 mW at 1.2 V, frontend testbench at tt, sign-off run of commit
-       a7a56f9, loaded extraction of the core
+     - lo_power of 22.88 mW at 1.2 V, frontend testbench at tt, CI run of commit aeaa9d1,
+       loaded extraction of the core
 
 4. Trim procedure
 =================
@@ -243,7 +243,7 @@ into its load, and is driven by a differential AC current. The search then proce
    neighbouring code.
 
 A sweep over a wide band is avoided because the filter ripple adds zero crossings of its own in
-the passband. The codes found by the frontend testbench in the sign-off run of commit a7a56f9
+the passband. The codes found by the frontend testbench in the CI run of commit aeaa9d1
 (loaded extraction of the core) are listed below.
 
 .. list-table::
@@ -365,7 +365,7 @@ its first lines. A source of extracted core means that mfe_core was simulated fr
 extraction and every other block from its schematic. Noise figures are estimates from .noise
 and .ac, because ngspice has no periodic noise analysis.
 
-The table below comes from the CI run of commit a7a56f9 on a clean clone, with the core
+The table below comes from the CI run of commit aeaa9d1 on a clean clone, with the core
 simulated from its loaded extraction (pre_layout=1 on every device). The rows it misses are
 listed with their reasons in signoff/pending.
 
@@ -412,7 +412,7 @@ model bench also runs the frontend transient at the corner and prints the absolu
 of the two conversion losses, gain_error_db.
 
 The figures of the model bench at each corner's own temperature, and the noise figure of the
-noise bench at 85 C, are listed below. They come from the CI run of commit a7a56f9, with
+noise bench at 85 C, are listed below. They come from the CI run of commit aeaa9d1, with
 the model fed by the loaded extraction of the core and the transistor loss from the frontend
 transient with the same extraction.
 
@@ -566,9 +566,9 @@ the gates no longer give full pulses. At ss_hot they peak at 82% of vddlo at 2.5
 53% at 2.7 GHz, and at ss_cold at 73% at 2.5 GHz, and from there one phase stops. The band
 that holds at every corner is therefore 2.5 to 3.9 GHz RF. Within it the model's loss stays
 under 10 dB except at 3.9 GHz at ss_hot (10.40 dB) and ss_cold (10.19 dB). At 3.5 GHz the
-model read 0.13 to 0.19 dB below the transistors in the CI run of commit a7a56f9. S11 is
-worst at 3.1 GHz (-7.7 dB at ff_cold), where the n = 2 alias falls at 0.1 GHz, below the
-0.3 GHz for which the centre-tap decoupling is sized.
+model read 0.13 to 0.19 dB below the transistors in the CI runs of commits a7a56f9 and
+aeaa9d1. S11 is worst at 3.1 GHz (-7.7 dB at ff_cold), where the n = 2 alias falls at
+0.1 GHz, below the 0.3 GHz for which the centre-tap decoupling is sized.
 
 .. figure:: plots/model_band_loss.png
 
@@ -617,8 +617,8 @@ in the divider testbench with its own lighter load.
 
 The replica bias is a Vgs-over-R reference. Its loop holds the current of the 36 um rppd
 resistor at one Vgs of the reference NMOS, and PMOS mirrors copy that current into the CML
-tail reference nbias and into the sink of the replica follower that sets vcm. Every path of the loop
-passes the gate of Xmfb. The dominant pole is set by 1 pF on the high-impedance node ref,
+tail reference nbias and into the sink of the replica follower that sets vcm. Every path of
+the loop passes the gate of Xmfb. The dominant pole is set by 1 pF on the high-impedance node ref,
 behind 584 ohm of rppd, which adds a zero near 270 MHz. In the zero-current state a PMOS
 drives ref until the mirrors conduct, and then turns off.
 
@@ -631,10 +631,10 @@ bias_stability (at least 45 degrees) and bias_startup_fast and bias_startup_slow
 within 50 ns) hold them at every corner. vcm is given without a row. It settles over about
 1 us while its 20 kohm and 5 kohm feeds charge the RF DC block and the tank centre taps.
 
-The figures of these testbenches are given below. They come from signoff sim runs of commit
-bfaec67, the bias from its schematic and the core from its loaded extraction. After the 100 us
-ramp, nbias and vcm were within 2% of their final values at the end of the ramp at every
-corner.
+The figures of these testbenches are given below. They come from the CI run of commit
+aeaa9d1 on a clean clone, the bias from its schematic and the core from its loaded extraction.
+After the 100 us ramp, nbias and vcm were within 2% of their final values at the end of the
+ramp at every corner.
 
 .. list-table::
    :header-rows: 1

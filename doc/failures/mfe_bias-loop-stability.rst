@@ -103,3 +103,8 @@ four crossings. nbias settles 5.6 to 20.1 ns after a 1 ns ramp, against 6.0 to 1
 1 pF alone, and the LO is ready 13.3 to 27.6 ns after the start of the 10 ns ramp. Each of
 these figures is from signoff sim on the fixed circuit, bias from its schematic and core from
 its loaded extraction.
+
+Xrcomp takes a mismatch draw of its own and moves every later draw, so the samples of the
+mismatch rows differ from the runs before it. In the CI run of commit aeaa9d1 the least gap
+under mismatch is -2.05 ps at tt and -3.08 ps at ss_cold, against -2.96 and -3.04 ps in the CI
+run of commit a7a56f9.

@@ -57,7 +57,7 @@ an own ngspice deck.
 
 ## 2. Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a7a56f9 with an
+Every figure below comes from one run of `.ci/run` on a clean clone of commit aeaa9d1 with an
 empty HOME, on 8 cores, which runs `signoff run` on signoff/core.toml and
 signoff/mixer.toml. In every testbench of the front end the switch-and-driver core
 (mfe_core) was simulated from its layout, extracted for capacitance with its fingers merged
@@ -92,9 +92,12 @@ The lopath testbench gave these figures at the switch gates, loaded extraction.
 The other rows met their limits in that run, every one on the loaded extraction:
 conv_loss_supplies_apart 9.55 dB at ss_cold, s11_vs_resistors 0.77 dB, blocker_130m 1.73 dBm
 at tt (2.35 dBm at ss_hot, 2.70 dBm at ss_cold), the stretch row blocker_65m 2.11 dBm,
-nf_85c 10.10 dB at worst, model_agreement 0.19 dB at worst, startup 27.7 ns at ss_cold, R_sw
-5.59 to 6.64 ohm over the corners and the supplies apart, lo_gap_mismatch_ff 0.34 ps, and
-lo_peak_mismatch 104.3% of vddlo in the least of 90 samples. The window row (21.5%) holds at
+nf_85c 10.10 dB at worst, model_agreement 0.19 dB at worst, startup 27.6 ns at ss_hot, R_sw
+5.59 to 6.64 ohm over the corners and the supplies apart, lo_gap_mismatch_ff 0.59 ps, and
+lo_peak_mismatch 104.4% of vddlo in the least of 90 samples. The loop of the replica bias has
+63.7 degrees of phase margin at ff_cold and 71.3 to 79.3 at the other corners (bias_stability,
+at least 45), and nbias settles within 20.1 ns of the end of a 1 ns supply ramp and before the
+end of a 100 us ramp at every corner. The window row (21.5%) holds at
 every corner with 0.06% to spare at ss_hot and ss_cold. conv_loss at ss_hot, 9.73 dB, is 0.03 dB
 above the 9.7 dB that the design aims at. The control logic met its rows (no failed checks, no
 unknown outputs after reset, no routing violations, setup slack 4.57 ns and hold slack
@@ -104,27 +107,31 @@ The rows that are not met are listed with their figures in `signoff/pending`, wh
 prints. At the slow corners the gate edges are 30 to 33 ps against the 20 ps of lo_edge. The
 last stage alone, driven by an ideal ramp, rises in about 22 ps at ss_hot, and a stronger one
 does not fit into the LO power that is left (note "LO gate edges on the loaded core"). Under
-mismatch the least gap is -2.96 ps at tt and -3.04 ps at ss_cold, and at ss_cold 14 of 30
-samples conduct for less than 20% of the period, down to 17.4%. The phase buffers set most of
+mismatch the least gap is -2.05 ps at tt and -3.08 ps at ss_cold, and at ss_cold 14 of 30
+samples conduct for less than 20% of the period, down to 18.0%. The phase buffers set most of
 that spread (note "Phase buffer share of the LO gap spread"), and a wider nominal gap would
 take the window under its row at the slow corners. The core alone, driven by ideal phases,
 overlaps its pulses by 0.89 ps on Magic's light extraction at the crossing ss_cold_high
 (1.32 V, -20 C), where the whole LO path keeps a gap of 1.06 ps (document "Corner crossings").
 
 The LO pulses, the I output at every corner and the blocker desensitization plots in
-doc/plots come from the same run. The band plots come from `make band` on the same tree. The
-layout picture is of the present core.
+doc/plots come from the CI run of commit a7a56f9, and the band plots from `make band` on that
+tree, before the series resistor of the bias compensation was added. Every nominal figure that
+they show was the same in the run above. The mismatch samples differ between the two runs,
+because the added resistor takes a draw and moves every later one. The layout picture is of
+the present core.
 
 The core's own wiring resistance is not in the extraction. It was estimated from the drawn
 layout at 0.03 to 0.30 ohm from the rf pin and to the IF pins per switch, and about 5 ohm
 along each gate line, as the note "Simulation cost of the extracted core" explains.
 
-In the same run `make test` took 13 minutes of wall time, and the commands of `.ci/run` took
-79 CPU minutes, within the budget of 150 CPU minutes for CI and 20 minutes for its longest
-run. The longest single run was the 130 MHz blocker search at ss_hot at 7.4 minutes of wall
-time. The three 130 MHz searches took 20 minutes of wall time in all, the 65 MHz search 6.6,
-the 102 runs of the lopath testbench 15.5, the five frontend runs 9.0 and the model benches
-8.5. The lopath testbench settles for 6 ns and keeps five LO cycles with steps of at most
+In the same run `make test` took 16 minutes of wall time, and the commands of `.ci/run` took
+97 CPU minutes, within the budget of 150 CPU minutes for CI and 20 minutes for its longest
+run. The longest single run was the 65 MHz blocker search at 8.4 minutes of wall time, read
+from the times of its run folder. The three 130 MHz searches took 23 minutes of wall time in
+all, the 102 runs of the lopath testbench 20, the five frontend runs 11, the model and noise
+benches 12, the eight bias start-up runs 1.9 and the four stability runs 0.1. The lopath testbench
+settles for 6 ns and keeps five LO cycles with steps of at most
 3 ps (note "vcm still settling in the lopath testbench"). Each blocker search starts at
 0 dBm and brackets the 1 dB point with two levels (note "Blocker searches read a mixing
 product as desensitization").
