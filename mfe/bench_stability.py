@@ -16,7 +16,7 @@ from mfe.bench_model import BenchError
 from mfe.records import RecordError
 
 # Every path of the Vgs-over-R loop passes the gate of Xmfb. A voltage
-# injected there alone reads the loop gain wrong above about 10 GHz, where
+# injected there alone reads the loop gain wrong above a few GHz, where
 # the gate's capacitance meets the series resistor of the compensation, so
 # a current injection at the same break is combined with it.
 BIAS_CELL = "mfe_bias"
