@@ -29,11 +29,8 @@ class SettleError(RecordError):
 # supply ramp
 # ----------------------------------------------------------------------------
 def ramp_end(time, supply):
-    """End of a linear supply ramp, from its 10 and 90 percent points."""
-    _, final = pulses.ramp_start(time, supply)
-    ten = pulses.crossings(time, supply, 0.1 * final, "rise")[0]
-    ninety = pulses.crossings(time, supply, 0.9 * final, "rise")[0]
-    return ninety + (ninety - ten) / 8
+    """End of a linear supply ramp."""
+    return pulses.ramp(time, supply)[1]
 
 
 # ----------------------------------------------------------------------------

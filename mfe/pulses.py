@@ -239,8 +239,8 @@ def slowest_edge(time, phases, low, high):
 # ----------------------------------------------------------------------------
 # start-up
 # ----------------------------------------------------------------------------
-def ramp_start(time, supply):
-    """Start of a linear supply ramp, from its 10 and 90 percent points."""
+def ramp(time, supply):
+    """Start, end and final level of a linear supply ramp, from its 10 and 90 percent points."""
     time = np.asarray(time, dtype=float)
     supply = np.asarray(supply, dtype=float)
     final = float(np.median(supply[time >= time[0] + 0.9 * (time[-1] - time[0])]))
@@ -250,7 +250,14 @@ def ramp_start(time, supply):
     ninety = crossings(time, supply, 0.9 * final, "rise")
     if len(ten) == 0 or len(ninety) == 0:
         raise PulseError("the supply never ramps to its final value")
-    return ten[0] - (ninety[0] - ten[0]) / 8, final
+    span = ninety[0] - ten[0]
+    return ten[0] - span / 8, ninety[0] + span / 8, final
+
+
+def ramp_start(time, supply):
+    """Start of a linear supply ramp and its final level."""
+    start, _, final = ramp(time, supply)
+    return start, final
 
 
 def ready_time(time, supply, phases, lo_period, cycles=4):
